@@ -1,0 +1,40 @@
+PYTHON ?= python3
+BUILD ?= build
+# the tree's own sources, so that a fault's patched copy runs its own code
+WITRADIX = PYTHONPATH=src $(PYTHON) -m witradix
+ARRAYS = $(BUILD)/gds/dac10_trial.gds
+
+.PHONY: all layout check-layout pytest signoff pending test clean
+
+all: layout check-layout signoff pending
+
+layout:
+	$(WITRADIX) cells --out $(BUILD)
+
+check-layout:
+	$(WITRADIX) check-layout $(ARRAYS)
+
+pytest:
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/dac10.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^\s*$$' signoff/pending
+
+# Each step is timed; the sign-off runs once, on what this target has just built.
+test:
+	@set -e; \
+	step() { name=$$1; shift; start=$$(date +%s); "$$@"; echo "step $$name: $$(( $$(date +%s) - start )) s" | tee -a $(BUILD)/steps.txt; }; \
+	mkdir -p $(BUILD); : > $(BUILD)/steps.txt; \
+	step build $(MAKE) --no-print-directory layout; \
+	step check-layout $(MAKE) --no-print-directory check-layout; \
+	step pytest $(MAKE) --no-print-directory pytest; \
+	step signoff $(MAKE) --no-print-directory signoff; \
+	cat $(BUILD)/steps.txt; \
+	$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf $(BUILD)

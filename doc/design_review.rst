@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan for dac10, *witradix architecture*, went through one design review before any design work started.
+Three reviewers who had no part in the plan took part, and each looked for one kind of failure: ordinary
+operation, then limits, errors and mode changes, then budgets. Every finding was checked before the plan was
+fixed, and no requirement was eased. The findings and their fixes are those of *Design review of the
+architecture*. We keep them here in the project's own terms, with the test or run that covers each one.
+
+Equation, constraint, table and section numbers refer to "Digital Pre-Correction Method for Mismatch in DACs
+with Built-in Self-Measurement" (Harpe et al.).
+
+Findings
+--------
+
+The numbers below come from the review's ngspice decks on the kit and from the review's behavioural model of the
+algorithms, as marked in each row. R1 and R2 were checked again by measuring the width ratios with the review's
+ngspice decks, in which a 2 um cell carried 1.065 to 1.276 four-unit currents. R3 was checked with the review's
+behavioural model, R4 by working equation (8) through, and R5 to R7 by reading the plan.
+
+Covers marked "later" belong to parts that are not built yet. Each of them stays on the pending list
+(signoff/pending) until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R1
+     - Large sources built of 2 um cells (m = 4), with a 0.5 um unit and a reference diode of 0.5 um units. A
+       cell outside the widest width bin does not carry m units. In the review's ngspice decks a 2 um cell carried
+       1.07 (tt 27 C) to 1.29 (ss -40 C) times four units, and full scale ran from 0.89 mA (ff 27 C) to
+       1.20 mA (ss -40 C), above the full_scale row.
+     - high
+     - Every current-source device lies in the widest bin (W >= 7 um), where a cell of 4 or 8 units tracks its
+       units at all nine corner and temperature points. The reference diode is a replica of the array's mix of
+       cells. ``witradix size`` predicts full scale at the nine points and refuses a design outside the
+       full_scale row (*witradix architecture*, "Sources and cells" and "Bias and noise").
+     - Now, in part, by ``tests/test_layout.py::test_current_source_devices_in_widest_bin``. Every
+       current-source device the array generator draws, the reference group included, must be at least 7 um
+       wide.
+
+       Later, in full, by the full_scale row at ss -40 C and ff 27 C in the full-scale bench, and by a sizing
+       test in which ``witradix size`` must refuse a narrow-bin cell mix. Neither is built yet, and both stay
+       on signoff/pending until they are.
+   * - R2
+     - Unit counts rounded with tt currents. In the review's ngspice decks source 10 (192 cells of m = 4)
+       carried 906.6 unit currents at ss 125 C against 835 for the sources below it. In the review's behavioural
+       model that gap of about 10 LSB gave an INL of 8.4 LSB and a DNL of 10.2 LSB. Checking at every corner
+       instead, with a failing source treated as an error, stopped the sizing for every design the transistor
+       cap allowed.
+     - high
+     - Cells of one bin, as in R1. Each source is rounded with the largest per-unit current of its cell type at
+       any of the nine points, and constraint (4) is checked at each point (*witradix architecture*,
+       "Algorithms").
+     - Later, by the sizing (``witradix size``) with a test in which counts sized at tt and checked with ss
+       currents fail at the first multi-unit source, and by the dnl row at ss in the linearity bench. Not built
+       yet, and kept on signoff/pending until it is.
+   * - R3
+     - In the review's behavioural model a design with a yield of 93 % passes 38 of 40 samples with a
+       probability near 0.5. The earlier rule of 199 passes in 200 bounds the yield only to 97 %, which gives
+       0.90.
+     - high
+     - The number of sources is chosen for a behavioural yield of at least 99 % over 20000 converters at tt,
+       with the lookup-table current of each cell type (*witradix architecture*, "Algorithms").
+     - Later, by the yield search of the redundancy solver (``witradix radix``) with a test that refuses a
+       design just below 99 %, and by the mc_linearity row. Not built yet, and kept on signoff/pending until it
+       is.
+   * - R4
+     - Working equation (8) through with one cell as its unit, alpha_0 = 0.7416 rounds to zero cells and every
+       source gets zero. With two cells and a check margin of one cell, every source of the first cut fails the
+       check.
+     - medium
+     - The unit of equation (8) is g >= 2 cells, set in spec/dac10.toml, with a spread of
+       sigma_cell / sqrt(g). After rounding, the check in cells is
+       ``g - n_j + sum(n_i, i < j) >= lambda sigma_cell sqrt(sum(n_i, i <= j))``, and a source with no cell is
+       an error (*witradix architecture*, "Algorithms").
+     - Later, by the integer form of equation (8) in the redundancy solver, with tests that g = 1 is refused
+       and that the first cut passes with g = 2. Not built yet, and kept on signoff/pending until it is.
+   * - R5
+     - The sizing wrote the committed sizes.json itself, so ``[[rebuilt]]`` compared the file with itself. A
+       fault build through ``make`` would size the design again and undo double_mid_source.
+     - medium
+     - The sizing writes build/dac10/sizes.json. ``witradix build`` reads the committed
+       design/dac10/sizes.json, ``[[rebuilt]]`` compares the two, and double_mid_source rebuilds with
+       ``witradix build`` only (*witradix architecture*, "Tool").
+     - Later, by the ``[[rebuilt]]`` views and ``witradix build``, where a copy with one committed count
+       changed must fail rebuilt, and by the double_mid_source fault. Not built yet, and kept on
+       signoff/pending until it is.
+   * - R6
+     - If ``make test`` calls ``make``, the sign-off runs twice. The review puts that at about 87 minutes
+       against the budget of 60.
+     - medium
+     - ``make test`` builds from source, runs pytest and then one whole ``signoff run``, and does not call
+       ``make`` (*witradix architecture*, "Build and CI").
+     - Now, by ``make test`` itself and the step times it prints in CI.
+   * - R7
+     - When every smaller source is kept, omega_j is only their sum, and the pre-correction of section III-D
+       cannot fill the gap above it.
+     - medium
+     - The measurement of section III-C.1 reports such weights as saturated (*witradix architecture*,
+       "Algorithms").
+     - Later, by the reference model of the measurement algorithm, with a test in which one source is one gap
+       too large. Not built yet, and kept on signoff/pending until it is.
+
+Checked and holding
+-------------------
+
+These are the reviewers' results. Only the first was run again at the time of the review, and the others are
+carried over as the reviewers reported them.
+
+- Equation (8) gives Table I, and the yield rule picks 16 sources at 12 bits, where 15 sources reach 84 % to
+  87 % (the review's behavioural model).
+- The ascending measurement loop gives an INL near 96 LSB, and doubling any of sources 3 to 10 gives a DNL of
+  1.5 to 112 LSB (the review's behavioural model). Both ascending_measurement and double_mid_source can
+  therefore fail their rows once the clean design passes.
+- Array noise at 1 MHz was 23 to 27 pA/rtHz over the corners with a quiet gate line, and with a filter of
+  300 kohm to 500 kohm the total stayed near 25 to 29 pA/rtHz (the review's ngspice decks).
+- A 2000-transistor netlist loads in about 9 s and 1.6 GB (the review's ngspice decks), and the benches fit the
+  CI budget at -j 3.
+- A rough transistor model settled from 511 to 512 and back within 0.5 LSB in 0.9 ns with the 250 ohm, 1 pF
+  load (the review's ngspice decks).
+- The switch of the largest source sits at 0.53 V to 0.66 V at ss, lower than the first plan said, with over
+  0.3 V left for the cascode and the unit (the review's ngspice decks).

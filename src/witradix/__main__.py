@@ -1,0 +1,5 @@
+import sys
+
+from witradix.cli import main
+
+sys.exit(main())

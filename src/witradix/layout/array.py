@@ -1,0 +1,491 @@
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from witradix.layout import primitives as p
+from witradix.layout import tech as t
+
+DUMMY = "dummy"
+VSS = "vss"
+GATE = "vg"
+REF_DRAIN = "ref_d"
+REF_GATE = "ref_g"
+
+# ISLAND GEOMETRY (um)
+DRAIN_HEIGHT = 0.29          # outer S/D: enclosure 0.06, licon, 0.055 to the gate
+SOURCE_HEIGHT = 0.30         # shared source, a little over the minimum for met1 clearance to the poly heads
+GAP = 0.8                    # between islands: a poly head, a cut and the next endcap
+HEAD_OFFSET = 0.285          # poly head licon centre from the diffusion edge
+TAP_HEIGHT = 0.41
+TAP_GAP = 0.27               # island to tap row (difftap.3); nsdm is drawn out to the psdm
+ZONE = 1.0                   # dummy column to the inner edge of the ring
+TRACK_PITCH = 0.7            # via bumps on met3 and met4 need more than width plus space
+STUB_WIDTH = 0.3
+
+
+@dataclass
+class Source:
+    net: str
+    units: int
+    m: int                   # units per device
+
+
+@dataclass
+class ArraySpec:
+    name: str
+    sources: list
+    reference: dict          # m -> devices in the reference group
+    unit_width: float = 7.0
+    length: float = 0.5
+    columns: dict = field(default_factory=dict)   # m -> islands per row pair
+
+    def devices(self):
+        """Drain nets of every device by m, sources first and then the reference."""
+        by_type = defaultdict(list)
+        for source in self.sources:
+            if source.units % source.m:
+                raise ValueError(f"{source.net}: {source.units} units is not a whole number of m = {source.m} cells")
+            if source.units <= 0:
+                raise ValueError(f"{source.net} has no units")
+            by_type[source.m].extend([source.net] * (source.units // source.m))
+        for m, count in self.reference.items():
+            by_type[m].extend([REF_DRAIN] * count)
+        return dict(by_type)
+
+
+@dataclass
+class Device:
+    drain: str               # net of the drain, DUMMY for a dummy
+    gate: str
+
+
+@dataclass
+class RowPair:
+    m: int                   # unit widths per device, which sets the island width
+    islands: list            # [lower Device, upper Device] per island, left to right, dummy columns included
+    dummy: bool = False
+    y: float = 0.0           # bottom of the island diffusion
+    x: list = field(default_factory=list)
+    band: tuple = (0.0, 0.0)
+    tracks: dict = field(default_factory=dict)   # (half, net) -> track centre y
+
+
+HEAD_PAD = 0.13              # half height of the met1 pad under a head's via1
+STRIP_M1 = 0.115             # half height of a contact strip's met1
+
+
+def minimum_length():
+    """Shortest stripe whose head pad clears the drain and source met1 strips."""
+    drain_side = 2 * (t.M1_SPACE + HEAD_PAD + STRIP_M1 - (DRAIN_HEIGHT - t.LICON_DIFF_ENC_END - t.LICON_W / 2))
+    source_side = 2 * (t.M1_SPACE + HEAD_PAD + STRIP_M1 - SOURCE_HEIGHT / 2)
+    return t.snap_up(max(drain_side, source_side, t.LICON_W + 2 * t.LICON_POLY_ENC))
+
+
+def island_height(length):
+    return 2 * DRAIN_HEIGHT + SOURCE_HEIGHT + 2 * length
+
+
+# PLACEMENT
+
+def place(spec):
+    """Assign every device to a slot so that each net's centroid sits at the array centre.
+
+    Slots come in point-symmetric pairs. Nets take pairs from the centre outward, the
+    reference first, then the sources from the smallest. An odd device shares a pair with
+    the next odd one; slots left at the end become dummies.
+    """
+    devices = spec.devices()
+    types = sorted(devices)
+    if not types:
+        raise ValueError("the array has no devices")
+    inner = types[0]
+    rows = {}
+    for m in types:
+        columns = spec.columns.get(m)
+        if not columns or columns < 1:
+            raise ValueError(f"no column count for cells of m = {m}")
+        needed = len(devices[m])
+        row_pairs = -(-needed // (2 * columns))
+        if m != inner and row_pairs % 2:
+            row_pairs += 1
+        rows[m] = row_pairs
+
+    # row order, the smallest cells in the middle and the others split above and below
+    order = [inner] * rows[inner]
+    for m in types[1:]:
+        half = rows[m] // 2
+        order = [m] * half + order + [m] * half
+    count = len(order)
+    centre_row = (count - 1) / 2
+
+    grid = [[[None, None] for _ in range(spec.columns[m])] for m in order]
+    for m in types:
+        slots = []
+        for row_index, row_m in enumerate(order):
+            if row_m != m:
+                continue
+            columns = spec.columns[m]
+            for column in range(columns):
+                for half in (0, 1):
+                    dy = (row_index - centre_row) * 2 + (half - 0.5)
+                    dx = column - (columns - 1) / 2
+                    slots.append((row_index, column, half, dx, dy))
+        index = {(s[0], s[1], s[2]): s for s in slots}
+        pairs = []
+        seen = set()
+        for slot in sorted(slots, key=lambda s: (abs(s[4]), abs(s[3]), s[4], s[3])):
+            key = (slot[0], slot[1], slot[2])
+            if key in seen:
+                continue
+            mirror = (count - 1 - slot[0], spec.columns[m] - 1 - slot[1], 1 - slot[2])
+            seen.add(key)
+            seen.add(mirror)
+            pairs.append((key, mirror))
+        ordered = [slot for pair in pairs for slot in pair]
+        nets = list(devices[m])
+        reference = [n for n in nets if n == REF_DRAIN]
+        by_net = defaultdict(int)
+        for n in nets:
+            if n != REF_DRAIN:
+                by_net[n] += 1
+        # the odd device of each net pairs with another's next to the reference, so
+        # every even remainder still fills whole pairs
+        odd = [net for net, n in sorted(by_net.items(), key=lambda item: (item[1], item[0])) if n % 2]
+        if len(odd) % 2:
+            odd.append(DUMMY)
+        sequence = list(reference) + odd
+        for net, n in sorted(by_net.items(), key=lambda item: (item[1], item[0])):
+            sequence.extend([net] * (n - n % 2))
+        if len(sequence) > len(ordered):
+            raise ValueError(f"{len(sequence)} devices of m = {m} do not fit {len(ordered)} slots")
+        for slot, net in zip(ordered, sequence):
+            gate = {REF_DRAIN: REF_GATE, DUMMY: VSS}.get(net, GATE)
+            grid[slot[0]][slot[1]][slot[2]] = Device(net, gate)
+        for slot in ordered[len(sequence):]:
+            grid[slot[0]][slot[1]][slot[2]] = Device(DUMMY, VSS)
+
+    # fillers to one end of their half-row, so that the shared gate stays one run from an end
+    for row_index, m in enumerate(order):
+        mirror_row = count - 1 - row_index
+        if mirror_row < row_index:
+            continue
+        for half in (0, 1):
+            if mirror_row == row_index and half == 1:
+                continue
+            columns = spec.columns[m]
+            pairs = [(grid[row_index][c][half], grid[mirror_row][columns - 1 - c][1 - half]) for c in range(columns)]
+            if all(a.drain != DUMMY and b.drain != DUMMY for a, b in pairs):
+                continue
+            pairs.sort(key=lambda pair: (pair[0].drain == DUMMY) + (pair[1].drain == DUMMY))
+            for c, (a, b) in enumerate(pairs):
+                grid[row_index][c][half] = a
+                grid[mirror_row][columns - 1 - c][1 - half] = b
+
+    row_pairs = []
+    for row_index, m in enumerate(order):
+        islands = [[Device(DUMMY, VSS), Device(DUMMY, VSS)]] + grid[row_index] + [[Device(DUMMY, VSS), Device(DUMMY, VSS)]]
+        row_pairs.append(RowPair(m, islands))
+
+    # dummy rows above and below, of the same cell type as their neighbour
+    def dummy_row(m):
+        columns = spec.columns[m] + 2
+        return RowPair(m, [[Device(DUMMY, VSS), Device(DUMMY, VSS)] for _ in range(columns)], dummy=True)
+
+    return [dummy_row(order[0])] + row_pairs + [dummy_row(order[-1])]
+
+
+def island_widths(spec, row):
+    """Dummy columns are single units wide in every row."""
+    widths = [row.m * spec.unit_width] * len(row.islands)
+    widths[0] = widths[-1] = spec.unit_width
+    return widths
+
+
+# STRIPES AND HEADS
+
+def segments(row, half):
+    """Runs of islands that share a gate net along one poly stripe: (gate, first, last)."""
+    runs = []
+    for index, island in enumerate(row.islands):
+        gate = island[half].gate
+        if runs and runs[-1][0] == gate:
+            runs[-1][2] = index
+        else:
+            runs.append([gate, index, index])
+    return runs
+
+
+def head_places(row, half):
+    """Where each run's poly head goes: ('left' | 'right', island index it hangs from)."""
+    runs = segments(row, half)
+    last = len(row.islands) - 1
+    taken = set()
+    heads = []
+    for gate, first, end in runs:
+        if gate == VSS and first == 0:
+            heads.append((gate, first, end, "left", first))
+        elif gate == VSS and end == last:
+            heads.append((gate, first, end, "right", end))
+        elif gate == GATE:
+            # a met2 jumper crosses dummies to the gate line, which only dummies leave room for
+            gates = [island[half].gate for island in row.islands]
+            if all(g == VSS for g in gates[:first]):
+                heads.append((gate, first, end, "left", first))
+            elif all(g == VSS for g in gates[end + 1:]):
+                heads.append((gate, first, end, "right", end))
+            else:
+                raise ValueError("a run of the shared gate has other gates on both sides")
+        else:
+            # inner gaps belong to the islands on both sides, so take one no end run needs
+            if first - 1 >= 1 and ("gap", first - 1) not in taken:
+                taken.add(("gap", first - 1))
+                heads.append((gate, first, end, "left", first))
+            elif end + 1 <= last - 1 and ("gap", end) not in taken:
+                taken.add(("gap", end))
+                heads.append((gate, first, end, "right", end))
+            else:
+                raise ValueError(f"no free gap for the poly head of a {gate} run")
+    return heads
+
+
+# DRAWING
+
+def draw(layout, spec):
+    rows = place(spec)
+    cell = layout.create_cell(spec.name)
+    length = spec.length
+    if length < minimum_length() - 1e-9:
+        raise ValueError(f"L = {length} um leaves no room for a poly contact on the stripe (at least {minimum_length()} um)")
+    height = island_height(length)
+
+    # x positions: every row centred on x = 0
+    for row in rows:
+        widths = island_widths(spec, row)
+        total = sum(widths) + GAP * (len(widths) - 1)
+        x = -total / 2
+        row.x = []
+        for w in widths:
+            x = t.snap(x)
+            row.x.append((x, t.snap(x + w)))
+            x += w + GAP
+
+    # track needs per row pair
+    def half_nets(row, half):
+        nets = []
+        for island in row.islands:
+            net = island[half].drain
+            if net != DUMMY and net not in nets:
+                nets.append(net)
+        if any(h[0] == REF_GATE for h in head_places(row, half)):
+            nets.append(REF_GATE)
+        return nets
+
+    # y positions
+    y = 0.0
+    taps = []
+    for row in rows:
+        taps.append((y, y + TAP_HEIGHT))
+        y += TAP_HEIGHT
+        lower, upper = half_nets(row, 0), half_nets(row, 1)
+        needed = (len(lower) + len(upper)) * TRACK_PITCH - TAP_HEIGHT
+        band = max(height + 2 * TAP_GAP, needed)
+        band = t.snap_up(band)
+        row.band = (y, y + band)
+        row.y = t.snap(y + (band - height) / 2)
+        start = y - TAP_HEIGHT / 2 + STUB_WIDTH
+        for k, net in enumerate(lower + upper):
+            half = 0 if k < len(lower) else 1
+            row.tracks[(half, net)] = t.snap(start + k * TRACK_PITCH)
+        y += band
+    taps.append((y, y + TAP_HEIGHT))
+    y += TAP_HEIGHT
+    top_tap = taps[-1]
+
+    x_min = min(r.x[0][0] for r in rows)
+    x_max = max(r.x[-1][1] for r in rows)
+    inner_left = x_min - ZONE
+    inner_right = x_max + ZONE
+
+    # IMPLANTS AND TAP ROWS
+    for row in rows:
+        # nsdm fills the band up to the psdm of the tap rows
+        below = max(tap[1] for tap in taps if tap[1] <= row.y + 1e-6)
+        above = min(tap[0] for tap in taps if tap[0] >= row.y + height - 1e-6)
+        p.box(cell, t.NSDM, row.x[0][0] - t.IMPLANT_ENC, below + t.IMPLANT_ENC,
+              row.x[-1][1] + t.IMPLANT_ENC, above - t.IMPLANT_ENC)
+    for y1, y2 in taps:
+        p.box(cell, t.TAP, inner_left - 0.01, y1, inner_right + 0.01, y2)
+        p.box(cell, t.PSDM, inner_left, y1 - t.IMPLANT_ENC, inner_right, y2 + t.IMPLANT_ENC)
+        p.diff_contacts(cell, inner_left + 0.5, y1, inner_right - 0.5, y2, metal=False, tap=True)
+
+    # DEVICES
+    gate_lines = {"left": [], "right": []}
+    stubs = defaultdict(list)        # net -> [(x, y_from, track y)]
+    for row in rows:
+        y0 = row.y
+        drain_lo = (y0, y0 + DRAIN_HEIGHT)
+        gate_lo = (drain_lo[1], drain_lo[1] + length)
+        source = (gate_lo[1], gate_lo[1] + SOURCE_HEIGHT)
+        gate_hi = (source[1], source[1] + length)
+        drain_hi = (gate_hi[1], gate_hi[1] + DRAIN_HEIGHT)
+        gate_ys = (gate_lo, gate_hi)
+        drains = (drain_lo, drain_hi)
+
+        # vss line along the shared source, ring to ring
+        source_centre = (source[0] + source[1]) / 2
+        vss_line = (inner_left - 0.2, source_centre - 0.115, inner_right + 0.2, source_centre + 0.115)
+        p.box(cell, t.MET1, *vss_line)
+
+        for index, (x1, x2) in enumerate(row.x):
+            p.box(cell, t.DIFF, x1, y0, x2, drain_hi[1])
+            dummy_island = all(d.drain == DUMMY for d in row.islands[index])
+            contact_boxes = []
+            for span in (drain_lo, source, drain_hi):
+                _, m1 = p.diff_contacts(cell, x1, span[0], x2, span[1])
+                contact_boxes.append(m1)
+            if dummy_island:
+                p.box(cell, t.MET1, contact_boxes[0][0], contact_boxes[0][1], contact_boxes[2][2], contact_boxes[2][3])
+                continue
+            for half in (0, 1):
+                device = row.islands[index][half]
+                m1 = contact_boxes[0 if half == 0 else 2]
+                if device.drain == DUMMY:
+                    lo_y = min(m1[1], vss_line[1])
+                    hi_y = max(m1[3], vss_line[3])
+                    p.box(cell, t.MET1, m1[0], lo_y, m1[2], hi_y)
+                    continue
+                fraction = 0.25 if half == 0 else 0.75
+                stub_x = t.snap(x1 + (x2 - x1) * fraction)
+                stub_y = (m1[1] + m1[3]) / 2
+                p.via1(cell, stub_x, stub_y)
+                stubs[device.drain].append((stub_x, stub_y, row.tracks[(half, device.drain)]))
+
+        # poly stripes with cuts and heads
+        for half in (0, 1):
+            g1, g2 = gate_ys[half]
+            gate_centre = (g1 + g2) / 2
+            for gate, first, end, side, anchor in head_places(row, half):
+                left = row.x[first][0] - t.POLY_ENDCAP
+                right = row.x[end][1] + t.POLY_ENDCAP
+                if side == "left":
+                    head_x = row.x[anchor][0] - HEAD_OFFSET
+                    left = head_x - t.LICON_W / 2 - t.LICON_POLY_ENC_END
+                else:
+                    head_x = row.x[anchor][1] + HEAD_OFFSET
+                    right = head_x + t.LICON_W / 2 + t.LICON_POLY_ENC_END
+                p.box(cell, t.POLY, left, g1, right, g2)
+                head_x = t.snap(head_x)
+                p.poly_contact(cell, head_x, gate_centre)
+                if gate == VSS:
+                    # one solid strap to the vss line and the island edge, so that no met1 hole is left
+                    vss_y = source_centre
+                    edge = row.x[anchor][0] if side == "left" else row.x[anchor][1]
+                    p.box(cell, t.MET1, min(head_x - 0.16, edge), min(gate_centre - 0.13, vss_y),
+                          max(head_x + 0.16, edge), max(gate_centre + 0.13, vss_y))
+                elif gate == GATE:
+                    p.via1(cell, head_x, gate_centre)
+                    gate_lines[side].append((head_x, gate_centre))
+                else:
+                    p.via1(cell, head_x, gate_centre)
+                    stubs[gate].append((head_x, gate_centre, row.tracks[(half, gate)]))
+
+    # DRAIN STUBS AND TRACKS
+    nets = sorted(stubs, key=net_order)
+    bus_x = {}
+    for k, net in enumerate(nets):
+        bus_x[net] = t.snap((k - (len(nets) - 1) / 2) * TRACK_PITCH)
+    tracks = defaultdict(list)
+    for net, points in stubs.items():
+        for x, y_from, y_track in points:
+            half = STUB_WIDTH / 2
+            lo = min(y_from, y_track) - 0.075 - t.VIA1_M2_ENC_END
+            hi = max(y_from, y_track) + 0.1 + t.VIA2_M2_ENC_END
+            if y_track < y_from:
+                lo = y_track - 0.1 - t.VIA2_M2_ENC_END
+                hi = y_from + 0.075 + t.VIA1_M2_ENC_END
+            p.box(cell, t.MET2, x - half, lo, x + half, hi)
+            p.via2(cell, x, y_track)
+            tracks[(net, y_track)].append(x)
+    lowest = {}
+    for (net, y_track), xs in tracks.items():
+        xs = xs + [bus_x[net]]
+        p.box(cell, t.MET3, min(xs) - 0.25, y_track - t.M3_W / 2, max(xs) + 0.25, y_track + t.M3_W / 2)
+        p.via3(cell, bus_x[net], y_track)
+        lowest[net] = min(lowest.get(net, y_track), y_track)
+
+    # RING
+    ring_bottom = -ZONE
+    ring_top = y + ZONE
+    outer = (inner_left - p.RING_WIDTH, ring_bottom - p.RING_WIDTH, inner_right + p.RING_WIDTH, ring_top + p.RING_WIDTH)
+    p.guard_ring(cell, *outer)
+    top_edge = outer[3]
+
+    # BUSES AND PORTS
+    for net, x in bus_x.items():
+        p.box(cell, t.MET4, x - t.M4_W / 2, lowest[net] - 0.2, x + t.M4_W / 2, top_edge)
+        p.pin(cell, t.MET4, net, x - t.M4_W / 2, top_edge - 0.6, x + t.M4_W / 2, top_edge)
+
+    # shared gate: a met2 line on each side, joined over the top tap row
+    join_y = (top_tap[0] + top_tap[1]) / 2
+    line_x = {}
+    for side, heads in gate_lines.items():
+        if not heads:
+            raise ValueError(f"no run of the shared gate reaches the {side} side")
+        xs = [h[0] for h in heads]
+        line_x[side] = min(xs) if side == "left" else max(xs)
+        x = line_x[side]
+        low = min(h[1] for h in heads) - 0.2
+        p.box(cell, t.MET2, x - 0.15, low, x + 0.15, join_y + 0.15)
+        for hx, hy in heads:
+            if abs(hx - x) > 1e-6:
+                p.box(cell, t.MET2, min(hx, x) - 0.13, hy - 0.13, max(hx, x) + 0.13, hy + 0.13)
+    p.box(cell, t.MET2, line_x["left"] - 0.15, join_y - 0.15, line_x["right"] + 0.15, join_y + 0.15)
+    gate_x = t.snap(-(len(nets) + 1) / 2 * TRACK_PITCH - 1.0)
+    p.box(cell, t.MET2, gate_x - 0.15, join_y - 0.15, gate_x + 0.15, top_edge)
+    p.pin(cell, t.MET2, GATE, gate_x - 0.15, top_edge - 0.6, gate_x + 0.15, top_edge)
+    p.pin(cell, t.MET1, VSS, -1.0, outer[3] - 0.32, 1.0, outer[3] - 0.09)
+    return cell, rows
+
+
+def net_order(net):
+    if net.startswith("src") and net[3:].isdigit():
+        return (0, int(net[3:]))
+    return (1, net)
+
+
+# SCHEMATIC
+
+def netlist(spec, model="sky130_fd_pr__nfet_01v8"):
+    """The array's SPICE subcircuit, one line per source with m = device count. Dummies are left out."""
+    devices = spec.devices()
+    nets = sorted({n for names in devices.values() for n in names if n != REF_DRAIN}, key=net_order)
+    ports = nets + [REF_DRAIN, REF_GATE, GATE, VSS]
+    lines = [f".subckt {spec.name} {' '.join(ports)}"]
+    for source in sorted(spec.sources, key=lambda s: net_order(s.net)):
+        width = source.m * spec.unit_width
+        lines.append(f"X{source.net} {source.net} {GATE} {VSS} {VSS} {model} W={width:g} L={spec.length:g} m={source.units // source.m}")
+    for m, count in sorted(spec.reference.items()):
+        width = m * spec.unit_width
+        lines.append(f"Xref{m} {REF_DRAIN} {REF_GATE} {VSS} {VSS} {model} W={width:g} L={spec.length:g} m={count}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+# FIRST-CUT DESIGNS
+
+FIRST_CUT_UNITS = [1, 2, 4, 8, 15, 30, 59, 104, 208, 416, 832, 1656, 3312]
+CELL_M = 8
+
+
+def first_cut_sources(count):
+    sources = []
+    for index, units in enumerate(FIRST_CUT_UNITS[:count]):
+        m = 1 if index < 7 else CELL_M
+        sources.append(Source(f"src{index}", units, m))
+    return sources
+
+
+def trial_spec():
+    """The first eight first-cut sources with a reference group in the array's own mix."""
+    return ArraySpec("dac10_trial", first_cut_sources(8), reference={1: 8, CELL_M: 2}, columns={1: 14, CELL_M: 2})
