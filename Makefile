@@ -27,13 +27,13 @@ pending:
 # Each step is timed; the sign-off runs once, on what this target has just built.
 test:
 	@set -e; \
-	step() { name=$$1; shift; start=$$(date +%s); "$$@"; echo "step $$name: $$(( $$(date +%s) - start )) s" | tee -a $(BUILD)/steps.txt; }; \
+	step() { name=$$1; shift; start=$$(date +%s); "$$@"; echo "step $$name: $$(( $$(date +%s) - start )) s" >> $(BUILD)/steps.txt; }; \
 	mkdir -p $(BUILD); : > $(BUILD)/steps.txt; \
 	step build $(MAKE) --no-print-directory layout; \
 	step check-layout $(MAKE) --no-print-directory check-layout; \
 	step pytest $(MAKE) --no-print-directory pytest; \
 	step signoff $(MAKE) --no-print-directory signoff; \
-	cat $(BUILD)/steps.txt; \
+	echo "step times:"; cat $(BUILD)/steps.txt; \
 	$(MAKE) --no-print-directory pending
 
 clean:

@@ -7,7 +7,7 @@ import sys
 def cells(args):
     from witradix.layout.build import build_cells
 
-    for name in build_cells(args.out):
+    for name in build_cells(args.out, args.schematics):
         print(f"drew {name}")
     return 0
 
@@ -42,6 +42,7 @@ def main(argv=None):
 
     sub = commands.add_parser("cells", help="draw the central cells and write their schematics")
     sub.add_argument("--out", default="build", help="build folder (default: build)")
+    sub.add_argument("--schematics", default="xschem", help="folder of the xschem schematics (default: xschem)")
     sub.set_defaults(run=cells)
 
     sub = commands.add_parser("check-layout", help="guard ring and dummy rows of an array's GDS")

@@ -26,7 +26,7 @@ def write_gds(layout, cell, path):
     layout.write(str(path), options)
 
 
-def build_cells(out):
+def build_cells(out, schematics=None):
     """Draw the central cells and write their schematics: out/gds/CELL.gds, out/schematic/CELL.spice."""
     out = Path(out)
     written = []
@@ -34,7 +34,7 @@ def build_cells(out):
         layout = new_layout()
         cell = draw(layout)
         write_gds(layout, cell, out / "gds" / f"{name}.gds")
-        schematic.netlist(name, out / "schematic")
+        schematic.netlist(name, out / "schematic", schematics)
         written.append(name)
 
     spec = array.trial_spec()

@@ -1,0 +1,55 @@
+# witradix
+
+witradix sizes a 10-bit differential current-steering DAC (`dac10`) on SKY130 and takes every sizing choice
+through a drawn, extracted and signed-off layout. The current sources are binary-weighted with redundancy, so
+their ratios follow a variable sub-binary radix, and mismatch is corrected by digital pre-correction after a
+self-measurement of the source weights. The method is that of "Digital Pre-Correction Method for Mismatch in
+DACs with Built-in Self-Measurement" (Harpe et al.).
+
+Every cell is drawn with klayout.db from the project's own primitives (nfet_01v8 and pfet_01v8 with licon, li1,
+mcon and met1 contacts, substrate and well taps, a closed p-tap guard ring). No kit cell or PCell is used.
+Schematics for LVS are written apart from the layouts: xschem for the cells, Python for the arrays.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job: draws the cells, runs the layout check and the sign-off, prints the open items |
+| `make test` | builds from source, runs the layout check and pytest, then one whole sign-off run on what it has just built, and prints the time of each step and the open items |
+| `witradix cells --out build` | draws the cells into build/gds and writes their netlists into build/schematic |
+| `witradix check-layout GDS` | the project's layout check of an array: a closed p-tap guard ring and a dummy row or column beyond every side |
+| `witradix signoff` | `signoff run signoff/dac10.toml` |
+
+Set up with `pip install ".[test]"` from the repository root. `make test` does not call `make`, so the sign-off
+runs once.
+
+## Cells
+
+| cell | contents |
+|---|---|
+| dac10_unit | the unit current cell, one nfet_01v8 of W = 7 um, L = 0.5 um |
+| dac10_cell8 | the multi-unit cell, one nfet_01v8 of W = 56 um (eight unit widths), L = 0.5 um |
+| dac10_slice | cascode, switch pair and driver for the largest first-cut source |
+| dac10_trial | the first eight first-cut sources in common centroid, a replica reference group, dummy rows and columns and the guard ring, drawn by the generator of dac10_array |
+| dac10_array, dac10 | not drawn yet (signoff/pending) |
+
+Every current-source device lies in the widest width bin of nfet_01v8 (W of 7 um or more), because narrower
+cells did not track their units across corners.
+
+## Sign-off
+
+`signoff` is a needed tool. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that all that
+failed is listed in signoff/pending, which holds every row, cell, fault and part of the specification not met or
+not built yet. The limits in signoff/dac10.limits.toml are the specification's and are copied unchanged from
+the locked file.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the sign-off (DRC, LVS, extraction, benches, faults) |
+| ngspice, magic, netgen | simulation, extraction and LVS, run by signoff |
+| klayout (Python module from PyPI) | drawing and the layout check |
+| xschem | netlists of the cell schematics |
+| SKY130 PDK at $PDK_ROOT | models, xschem symbols and rule decks |
+| Python 3.11 with numpy and pytest | the tool and its tests |
