@@ -131,7 +131,6 @@ def place(spec):
                     dy = (row_index - centre_row) * 2 + (half - 0.5)
                     dx = column - (columns - 1) / 2
                     slots.append((row_index, column, half, dx, dy))
-        index = {(s[0], s[1], s[2]): s for s in slots}
         pairs = []
         seen = set()
         for slot in sorted(slots, key=lambda s: (abs(s[4]), abs(s[3]), s[4], s[3])):
@@ -293,7 +292,7 @@ def draw(layout, spec):
         band = t.snap_up(band)
         row.band = (y, y + band)
         row.y = t.snap(y + (band - height) / 2)
-        start = y - TAP_HEIGHT / 2 + STUB_WIDTH
+        start = y - TAP_HEIGHT / 2 + (t.M3_W + t.M3_SPACE) / 2     # so that neighbouring bands keep met3 spacing
         for k, net in enumerate(lower + upper):
             half = 0 if k < len(lower) else 1
             row.tracks[(half, net)] = t.snap(start + k * TRACK_PITCH)
