@@ -149,3 +149,16 @@ def test_command_exit_codes(small_array, tmp_path):
     assert bad.returncode == 1 and "LAYOUT CHECK FAIL" in bad.stdout
     missing = subprocess.run(command + [str(tmp_path / "absent.gds")], capture_output=True, text=True)
     assert missing.returncode == 2 and "no GDS" in missing.stderr
+
+
+def test_real_gates_match_the_trial_count(tmp_path):
+    # 1 + 2 + 4 + 8 + 15 + 30 + 59 single units and 8 in the reference, 13 cells and 2 in the reference
+    from conftest import write
+    from witradix.layout import array
+
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell, _ = array.draw(layout, array.trial_spec())
+    result = check(write(layout, cell, tmp_path / "dac10_trial.gds"))
+    assert result.passed
+    assert result.gates - result.dummies == 127 + 15

@@ -33,7 +33,7 @@ def signoff(args):
     if command is None:
         print("error: signoff is not on PATH", file=sys.stderr)
         return 2
-    os.execv(command, [command, "run", "signoff/dac10.toml", *args.rest])
+    os.execv(command, [command, "run", "signoff/dac10.toml", *args.extra])
 
 
 def main(argv=None):
@@ -50,11 +50,14 @@ def main(argv=None):
     sub.add_argument("--cell", help="cell to check (default: the single top cell)")
     sub.set_defaults(run=check_layout)
 
-    sub = commands.add_parser("signoff", help="signoff run signoff/dac10.toml")
-    sub.add_argument("rest", nargs=argparse.REMAINDER, help="more arguments for signoff run")
+    sub = commands.add_parser("signoff", help="signoff run signoff/dac10.toml; more arguments go to signoff run")
     sub.set_defaults(run=signoff)
 
-    args = parser.parse_args(argv)
+    # argparse's REMAINDER refuses a leading option such as --only, so signoff takes what is left over
+    args, extra = parser.parse_known_args(argv)
+    if extra and args.command != "signoff":
+        parser.error(f"unrecognized arguments: {' '.join(extra)}")
+    args.extra = extra
     return args.run(args)
 
 

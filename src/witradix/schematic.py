@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 SCHEMATIC_DIR = Path(__file__).resolve().parents[2] / "xschem"
-TIMEOUT = 60
+TIMEOUT = 60                # guard against a hung xschem; a netlist takes well under a second
 
 # Several runs can start at once, so the undo buffer is kept in memory instead of a shared file
 # under ~/.xschem. The top level becomes a .subckt with the PDK symbols' lvs_format lines.
