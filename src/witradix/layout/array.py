@@ -71,8 +71,9 @@ class RowPair:
     tracks: dict = field(default_factory=dict)   # (half, net) -> track centre y
 
 
-HEAD_PAD = 0.13              # half height of the met1 pad under a head's via1
-STRIP_M1 = 0.115             # half height of a contact strip's met1
+HEAD_PAD = t.VIA1_W / 2 + t.VIA1_M1_ENC                 # half height of the met1 under a head's via1
+HEAD_PAD_WIDE = t.VIA1_W / 2 + t.VIA1_M1_ENC_END        # and its half width
+STRIP_M1 = t.MCON_W / 2 + t.MCON_M1_ENC                 # half height of a contact strip's met1
 
 
 def minimum_length():
@@ -333,7 +334,7 @@ def draw(layout, spec):
 
         # vss line along the shared source, ring to ring
         source_centre = (source[0] + source[1]) / 2
-        vss_line = (inner_left - 0.2, source_centre - 0.115, inner_right + 0.2, source_centre + 0.115)
+        vss_line = (inner_left - 0.2, source_centre - STRIP_M1, inner_right + 0.2, source_centre + STRIP_M1)
         p.box(cell, t.MET1, *vss_line)
 
         for index, (x1, x2) in enumerate(row.x):
@@ -380,8 +381,8 @@ def draw(layout, spec):
                     # one solid strap to the vss line and the island edge, so that no met1 hole is left
                     vss_y = source_centre
                     edge = row.x[anchor][0] if side == "left" else row.x[anchor][1]
-                    p.box(cell, t.MET1, min(head_x - 0.16, edge), min(gate_centre - 0.13, vss_y),
-                          max(head_x + 0.16, edge), max(gate_centre + 0.13, vss_y))
+                    p.box(cell, t.MET1, min(head_x - HEAD_PAD_WIDE, edge), min(gate_centre - HEAD_PAD, vss_y),
+                          max(head_x + HEAD_PAD_WIDE, edge), max(gate_centre + HEAD_PAD, vss_y))
                 elif gate == GATE:
                     p.via1(cell, head_x, gate_centre)
                     gate_lines[side].append((head_x, gate_centre))
