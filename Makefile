@@ -4,7 +4,7 @@ BUILD ?= build
 WITRADIX = PYTHONPATH=src $(PYTHON) -m witradix
 ARRAYS = $(BUILD)/gds/dac10_trial.gds
 
-.PHONY: all layout check-layout pytest signoff pending test clean
+.PHONY: all layout check-layout pytest yields signoff pending test clean
 
 all: layout check-layout signoff pending
 
@@ -16,6 +16,9 @@ check-layout:
 
 pytest:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+
+yields:
+	$(WITRADIX) yields
 
 signoff:
 	signoff run signoff/dac10.toml
@@ -32,6 +35,7 @@ test:
 	step build $(MAKE) --no-print-directory layout; \
 	step check-layout $(MAKE) --no-print-directory check-layout; \
 	step pytest $(MAKE) --no-print-directory pytest; \
+	step yields $(MAKE) --no-print-directory yields; \
 	step signoff $(MAKE) --no-print-directory signoff; \
 	echo "step times:"; cat $(BUILD)/steps.txt; \
 	$(MAKE) --no-print-directory pending

@@ -28,6 +28,85 @@ def check_layout(args):
     return 1 if failed else 0
 
 
+def percent(result, count):
+    return f"{100 * result.fraction(count):.3f} %"
+
+
+def radix(args):
+    from witradix.redundancy import search_alphas
+
+    table, trials = search_alphas(args.bits, args.sigma, args.lam, target=args.target_yield,
+                                  converters=args.converters, seed=args.seed)
+    print(f"# equation (8): sigma_u/I_u {args.sigma * 100:.2f} %, lambda {args.lam:g}, {args.bits} bits")
+    print(f"# behavioural yield, |INL| and |DNL| <= 0.5 LSB, target {args.target_yield * 100:g} %, seed {args.seed}")
+    for trial in trials:
+        result = trial.yields["nominal"]
+        if result.stopped:
+            verdict = (f"{result.converters - result.both} of the first {result.converters} converters fail, "
+                       "below target")
+        else:
+            verdict = (f"INL {percent(result, result.inl)}, DNL {percent(result, result.dnl)}, "
+                       f"both {percent(result, result.both)} of {result.converters} converters")
+        print(f"# {trial.count} sources: {verdict}")
+    print("source  alpha")
+    for index, alpha in enumerate(table):
+        print(f"{index:<6}  {alpha:.4f}")
+    return 0
+
+
+def conv(args):
+    from witradix.redundancy import conventional_sigma
+
+    sigma = conventional_sigma(args.bits)
+    print(f"sigma_u/I_u {sigma * 100:.2f} % ({sigma:.6f}) for {args.bits} bits, equation (2)")
+    return 0
+
+
+def correct(args):
+    from witradix import model, weights
+
+    measured = weights.read(args.weights)
+    bits, table = measured.bits, measured.weights
+    top = 2 ** bits - 1
+    if not 0 <= args.code <= top:
+        raise model.ModelError(f"code {args.code} lies outside 0 to {top} for {bits} bits")
+    patterns, residue = model.precorrect(table, [args.code], bits)
+    pattern = patterns[0]
+    print(f"code {args.code} of {bits} bits, {len(table)} sources, weight sum {sum(table):g}")
+    print("source  weight  switch")
+    for index in range(len(table) - 1, -1, -1):
+        print(f"{index:<6}  {table[index]:<6g}  {'outp' if pattern[index] else 'outn'}")
+    print("pattern " + "".join("1" if on else "0" for on in pattern[::-1]) + " (most significant source first, 1 = outp)")
+    print(f"residue {residue[0]:.4f}")
+    if measured.saturated:
+        print("saturated weights (a gap may lie above them): sources "
+              + ", ".join(str(index) for index in sorted(measured.saturated)))
+    return 0
+
+
+def yields(args):
+    from witradix.model import conventional_yield, precorrected_yield
+    from witradix.redundancy import alphas
+
+    # section IV-A and IV-B, one million converters each
+    paper = {"pre-corrected": (0.999986, 0.999967), "conventional": (0.999879, 0.962706)}
+    table = alphas(16, 0.075, 4)
+    spreads = [0.075 * alpha ** 0.5 for alpha in table]
+    results = {
+        "pre-corrected": precorrected_yield(table, spreads, 12, args.converters, args.seed),
+        "conventional": conventional_yield(12, 0.0037, args.converters, args.seed),
+    }
+    print(f"behavioural Monte Carlo at 12 bits, {args.converters} converters a design, seed {args.seed} "
+          "(the paper ran one million), pass: |INL| and |DNL| <= 0.5 LSB (endpoint)")
+    print("design                                   INL ours   INL paper  DNL ours   DNL paper")
+    labels = {"pre-corrected": "pre-corrected, 16 sources, sigma 7.5 %", "conventional": "conventional binary, sigma 0.37 %"}
+    for name, result in results.items():
+        print(f"{labels[name]:<40} {percent(result, result.inl):<10} {paper[name][0] * 100:.4f} %  "
+              f"{percent(result, result.dnl):<10} {paper[name][1] * 100:.4f} %")
+    print("for comparison only, gates nothing")
+    return 0
+
+
 def signoff(args):
     command = shutil.which("signoff")
     if command is None:
@@ -53,12 +132,44 @@ def main(argv=None):
     sub = commands.add_parser("signoff", help="signoff run signoff/dac10.toml; more arguments go to signoff run")
     sub.set_defaults(run=signoff)
 
+    sub = commands.add_parser("radix", help="alpha table of equation (8), sources chosen by behavioural yield")
+    sub.add_argument("--bits", type=int, required=True)
+    sub.add_argument("--sigma", type=float, required=True, help="sigma_u/I_u of the unit, e.g. 0.075")
+    sub.add_argument("--lambda", dest="lam", type=float, default=4.0, help="confidence level (default: 4)")
+    sub.add_argument("--target-yield", type=float, default=0.99, help="(default: 0.99)")
+    sub.add_argument("--converters", type=int, default=20000, help="(default: 20000)")
+    sub.add_argument("--seed", type=int, default=1, help="(default: 1)")
+    sub.set_defaults(run=radix)
+
+    sub = commands.add_parser("conv", help="sigma_u/I_u of a conventional binary converter, equation (2)")
+    sub.add_argument("--bits", type=int, required=True)
+    sub.set_defaults(run=conv)
+
+    sub = commands.add_parser("correct", help="switch pattern of a code after pre-correction")
+    sub.add_argument("weights", help="JSON file with bits and weights (source 0 first)")
+    sub.add_argument("code", type=int)
+    sub.set_defaults(run=correct)
+
+    sub = commands.add_parser("yields", help="behavioural yields beside those of the paper, for comparison")
+    sub.add_argument("--converters", type=int, default=20000, help="(default: 20000)")
+    sub.add_argument("--seed", type=int, default=1, help="(default: 1)")
+    sub.set_defaults(run=yields)
+
     # argparse's REMAINDER refuses a leading option such as --only, so signoff takes what is left over
     args, extra = parser.parse_known_args(argv)
     if extra and args.command != "signoff":
         parser.error(f"unrecognized arguments: {' '.join(extra)}")
     args.extra = extra
-    return args.run(args)
+
+    from witradix.model import ModelError
+    from witradix.redundancy import RedundancyError
+    from witradix.weights import WeightsError
+
+    try:
+        return args.run(args)
+    except (ModelError, RedundancyError, WeightsError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -1,0 +1,237 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+CHUNK = 32                     # converters a block, small enough to stay in cache
+
+
+class ModelError(ValueError):
+    pass
+
+
+# MEASUREMENT
+
+@dataclass
+class Measurement:
+    weights: np.ndarray        # (..., sources), omega_0 = 1
+    selected: np.ndarray       # (..., sources, sources), selected[..., j, i] is S_ij
+    saturated: np.ndarray      # (..., sources), every smaller source was kept
+
+
+def measure(compare, count, shape=()):
+    """Weights by the algorithm of Fig. 4, from source 1 up, each from i = j-1 down to 0.
+
+    compare(j, trial) gets a boolean trial set of shape shape + (count,) and returns, with shape shape, whether
+    the trial set's current exceeds that of source j. Source i is kept when it does not."""
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise ModelError(f"the number of sources must be a whole number of at least 1, not {count!r}")
+    shape = tuple(shape)
+    weights = np.zeros(shape + (count,), dtype=np.int64)
+    weights[..., 0] = 1
+    selected = np.zeros(shape + (count, count), dtype=bool)
+
+    for j in range(1, count):
+        trial = np.zeros(shape + (count,), dtype=bool)
+        for i in range(j - 1, -1, -1):
+            trial[..., i] = True
+            exceeds = np.asarray(compare(j, trial.copy()))
+            if exceeds.shape != shape or exceeds.dtype != bool:
+                raise ModelError(f"the comparator returned {exceeds.dtype} of shape {exceeds.shape}, "
+                                 f"not bool of shape {shape}")
+            trial[..., i] = ~exceeds
+        selected[..., j, :] = trial
+        weights[..., j] = (trial * weights).sum(axis=-1)
+
+    saturated = np.zeros(shape + (count,), dtype=bool)
+    for j in range(1, count):
+        saturated[..., j] = selected[..., j, :j].all(axis=-1)
+    return Measurement(weights=weights, selected=selected, saturated=saturated)
+
+
+def ideal_comparator(currents):
+    """Comparator for measure() on known source currents (..., sources)."""
+    currents = np.asarray(currents, dtype=float)
+
+    def compare(j, trial):
+        return (trial * currents).sum(axis=-1) > currents[..., j]
+
+    return compare
+
+
+# PRE-CORRECTION
+
+def _check_weights(weights):
+    """Weights as int64 or float64. A measured weight can be zero when a source lies below source 0."""
+    weights = np.asarray(weights)
+    if weights.ndim < 1 or weights.shape[-1] < 1:
+        raise ModelError("no weight given")
+    if weights.dtype.kind not in "iuf":
+        raise ModelError(f"weights must be numbers, not {weights.dtype}")
+    if not np.all(np.isfinite(weights)) or np.any(weights < 0) or np.any(weights.sum(axis=-1) <= 0):
+        raise ModelError("every weight must be a number of at least zero, and their sum above zero")
+    return weights.astype(np.float64 if weights.dtype.kind == "f" else np.int64)
+
+
+def check_codes(codes, bits):
+    if not isinstance(bits, int) or isinstance(bits, bool) or not 1 <= bits <= 24:
+        raise ModelError(f"bits must be a whole number from 1 to 24, not {bits!r}")
+    codes = np.asarray(codes)
+    if codes.dtype.kind not in "iu":
+        raise ModelError("codes must be whole numbers")
+    if codes.size and (codes.min() < 0 or codes.max() > 2 ** bits - 1):
+        raise ModelError(f"a code lies outside 0 to {2 ** bits - 1}")
+    return codes.astype(np.int64)
+
+
+def _steer(weights, codes, bits):
+    """Fig. 6 from the largest source down: yields (source, to outn) per source, then the residue times M.
+
+    The residue is kept multiplied by M = 2^bits - 1, so that integer weights stay exact."""
+    top = 2 ** bits - 1
+    total = weights.sum(axis=-1)[..., None]
+    if weights.dtype.kind == "f":
+        kind = np.float64
+    elif 2 * (top + 1) * int(total.max()) < 2 ** 31:
+        kind = np.int32
+    elif 2 * (top + 1) * int(total.max()) < 2 ** 63:
+        kind = np.int64
+    else:
+        raise ModelError(f"integer weights summing to {int(total.max())} overflow at {bits} bits")
+    residue = ((2 * codes - top) * total).astype(kind)
+    steps = (top * weights).astype(kind)
+    negative = np.empty(residue.shape, dtype=bool)
+    scratch = np.empty(residue.shape, dtype=kind)
+
+    # subtract every weight and add twice those that go negative, without where= (slow in numpy)
+    for j in range(weights.shape[-1] - 1, -1, -1):
+        np.less(residue, 0, out=negative)
+        step = steps[..., j, None]
+        np.subtract(residue, step, out=residue)
+        np.multiply(negative, 2 * step, out=scratch)
+        np.add(residue, scratch, out=residue)
+        yield j, negative
+    yield None, residue
+
+
+def precorrect(weights, codes, bits):
+    """Switch patterns (..., codes, sources), True steering to outp, and the residue in weight units.
+
+    Code c maps to the residue (2c - M) W / M with M = 2^bits - 1 and W the sum of the weights."""
+    weights = _check_weights(weights)
+    codes = check_codes(codes, bits)
+    patterns = np.zeros(weights.shape[:-1] + codes.shape + weights.shape[-1:], dtype=bool)
+    for j, result in _steer(weights, codes, bits):
+        if j is None:
+            return patterns, result / (2 ** bits - 1)
+        patterns[..., j] = ~result
+
+
+def corrected_levels(weights, currents, bits):
+    """outp current of every code 0 to 2^bits - 1 after pre-correction, shape (..., codes)."""
+    weights = _check_weights(weights)
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != weights.shape:
+        raise ModelError(f"currents of shape {currents.shape} do not match weights of shape {weights.shape}")
+    check_codes(np.zeros(0, dtype=np.int64), bits)
+    codes = np.arange(2 ** bits)
+    levels = np.repeat(currents.sum(axis=-1)[..., None], codes.size, axis=-1)
+    scratch = np.empty(levels.shape)
+    for j, negative in _steer(weights, codes, bits):
+        if j is None:
+            return levels
+        np.multiply(negative, currents[..., j, None], out=scratch)
+        np.subtract(levels, scratch, out=levels)
+
+
+# LINEARITY
+
+def linearity(levels):
+    """Endpoint INL and DNL in LSB of the levels (..., codes), LSB = (last - first) / (codes - 1)."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim < 1 or levels.shape[-1] < 2:
+        raise ModelError("linearity needs at least two levels")
+    if not np.all(np.isfinite(levels)):
+        raise ModelError("a level is not a finite number")
+    span = levels[..., -1] - levels[..., 0]
+    if np.any(span <= 0):
+        raise ModelError("the last level must lie above the first")
+    lsb = span[..., None] / (levels.shape[-1] - 1)
+    inl = (levels - levels[..., :1]) / lsb - np.arange(levels.shape[-1])
+    dnl = np.diff(levels, axis=-1) / lsb - 1.0
+    return inl, dnl
+
+
+@dataclass
+class Yield:
+    converters: int            # converters simulated
+    inl: int                   # of those, max |INL| <= limit
+    dnl: int                   # max |DNL| <= limit
+    both: int
+    stopped: bool = False      # the run stopped once the target could no longer be met
+
+    def fraction(self, count):
+        return count / self.converters
+
+
+def _tally(inl, dnl, limit):
+    inl_ok = np.abs(inl).max(axis=-1) <= limit
+    dnl_ok = np.abs(dnl).max(axis=-1) <= limit
+    return int(inl_ok.sum()), int(dnl_ok.sum()), int((inl_ok & dnl_ok).sum())
+
+
+def needed(target, converters):
+    """Passing converters that a yield target asks for."""
+    if not 0 < target <= 1:
+        raise ModelError(f"the target yield must lie in (0, 1], not {target!r}")
+    return math.ceil(round(target * converters, 9))
+
+
+def _run(block, converters, count, seed, target, limit):
+    if not isinstance(converters, int) or converters < 1:
+        raise ModelError(f"the number of converters must be a whole number of at least 1, not {converters!r}")
+    rng = np.random.default_rng(seed)
+    allowed = None if target is None else converters - needed(target, converters)
+    done = inl = dnl = both = 0
+    while done < converters:
+        size = min(CHUNK, converters - done)
+        normals = rng.standard_normal((size, count))
+        block_inl, block_dnl, block_both = _tally(*block(normals), limit)
+        done += size
+        inl += block_inl
+        dnl += block_dnl
+        both += block_both
+        if allowed is not None and done - both > allowed and done < converters:
+            return Yield(done, inl, dnl, both, stopped=True)
+    return Yield(done, inl, dnl, both)
+
+
+def precorrected_yield(means, spreads, bits, converters, seed, target=None, limit=0.5):
+    """Behavioural Monte Carlo of pre-corrected converters.
+
+    Source j draws a Gaussian current of mean means[j] and standard deviation spreads[j], the weights come from
+    Fig. 4 with an ideal comparator and every code from Fig. 6. With a target, the run stops once more
+    converters have failed than the target allows."""
+    means = np.asarray(means, dtype=float)
+    spreads = np.asarray(spreads, dtype=float)
+    if means.ndim != 1 or means.shape != spreads.shape or means.size < 1:
+        raise ModelError("means and spreads must be lists of the same length")
+
+    def block(normals):
+        currents = means + spreads * normals
+        weights = measure(ideal_comparator(currents), means.size, shape=normals.shape[:1]).weights
+        return linearity(corrected_levels(weights, currents, bits))
+
+    return _run(block, converters, means.size, seed, target, limit)
+
+
+def conventional_yield(bits, sigma, converters, seed, limit=0.5):
+    """Behavioural Monte Carlo of binary converters, source i of 2^i units each of spread sigma."""
+    units = 2.0 ** np.arange(bits)
+    pattern = (np.arange(2 ** bits)[:, None] >> np.arange(bits)) & 1
+
+    def block(normals):
+        currents = units + sigma * np.sqrt(units) * normals
+        return linearity(currents @ pattern.T)
+
+    return _run(block, converters, bits, seed, None, limit)

@@ -15,10 +15,19 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 | command | what it does |
 |---|---|
 | `make` | the main job: draws the cells, runs the layout check and the sign-off, prints the open items |
-| `make test` | builds from source, runs the layout check and pytest, then one whole sign-off run on what it has just built, and prints the time of each step and the open items |
+| `make test` | builds from source, runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, and prints the time of each step and the open items |
 | `witradix cells --out build` | draws the cells into build/gds and writes their netlists into build/schematic |
 | `witradix check-layout GDS` | the project's layout check of an array: a closed p-tap guard ring and a dummy row or column beyond every side |
 | `witradix signoff` | `signoff run signoff/dac10.toml` |
+| `witradix radix --bits 12 --sigma 0.075 --lambda 4` | the alpha table of equation (8), with the fewest sources whose behavioural yield reaches 99 % over 20000 converters (seed 1) |
+| `witradix conv --bits 12` | sigma_u/I_u of a conventional binary converter, equation (2) |
+| `witradix correct WEIGHTS.json CODE` | the switch pattern of a code after pre-correction, most significant source first, and the residue |
+| `witradix yields` | 20000 pre-corrected and 20000 conventional 12-bit converters beside the yields of the paper, for comparison only |
+
+A weights file holds `bits` and `weights` (source 0 first, in units of source 0's weight), and may hold
+`saturated` (the sources whose every smaller source was kept in the measurement) and `run` (where the weights
+came from), for example `{"bits": 3, "weights": [1, 2, 3, 6], "run": "tt bench"}`. The weights must
+give at least 2^bits - 1 steps of the smallest weight above zero.
 
 Set up with `pip install ".[test]"` from the repository root. `make test` does not call `make`, so the sign-off
 runs once.
