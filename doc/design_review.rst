@@ -57,9 +57,13 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
      - Cells of one bin, as in R1. Each source is rounded with the largest per-unit current of its cell type at
        any of the nine points, and constraint (4) is checked at each point (*witradix architecture*,
        "Algorithms").
-     - Later, by the sizing (``witradix size``) with a test in which counts sized at tt and checked with ss
-       currents fail at the first multi-unit source, and by the dnl row at ss in the linearity bench. Not built
-       yet, and kept on signoff/pending until it is.
+     - Now, in part, by the integer form of the redundancy solver with given ratios.
+       ``tests/test_redundancy.py::test_counts_rounded_with_one_ratio_fail_where_it_is_larger`` rounds with a
+       per-unit ratio of 1.0 and must fail at source 7 at a point of 1.063, and
+       ``test_rounding_takes_the_largest_ratio`` rounds with both points in both orders.
+
+       Later, in full, by the sizing (``witradix size``) with the lookup-table currents at the nine points, and
+       by the dnl row at ss in the linearity bench. Neither is built yet, and both stay on signoff/pending.
    * - R3
      - In the review's behavioural model a design with a yield of 93 % passes 38 of 40 samples with a
        probability near 0.5. The earlier rule of 199 passes in 200 bounds the yield only to 97 %, which gives
@@ -67,9 +71,12 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
      - high
      - The number of sources is chosen for a behavioural yield of at least 99 % over 20000 converters at tt,
        with the lookup-table current of each cell type (*witradix architecture*, "Algorithms").
-     - Later, by the yield search of the redundancy solver (``witradix radix``) with a test that refuses a
-       design just below 99 %, and by the mc_linearity row. Not built yet, and kept on signoff/pending until it
-       is.
+     - Now, in part, by the yield search of the redundancy solver.
+       ``tests/test_redundancy.py::test_search_refuses_a_design_just_below_target`` refuses 19799 passes of
+       20000 and takes 19800, and ``witradix radix`` picks 16 sources at 12 bits.
+
+       Later, in full, by the mc_linearity row of the linearity bench, not written yet and kept on
+       signoff/pending.
    * - R4
      - Working equation (8) through with one cell as its unit, alpha_0 = 0.7416 rounds to zero cells and every
        source gets zero. With two cells and a check margin of one cell, every source of the first cut fails the
@@ -79,8 +86,10 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        sigma_cell / sqrt(g). After rounding, the check in cells is
        ``g - n_j + sum(n_i, i < j) >= lambda sigma_cell sqrt(sum(n_i, i <= j))``, and a source with no cell is
        an error (*witradix architecture*, "Algorithms").
-     - Later, by the integer form of equation (8) in the redundancy solver, with tests that g = 1 is refused
-       and that the first cut passes with g = 2. Not built yet, and kept on signoff/pending until it is.
+     - Now, by the integer form of equation (8) in the redundancy solver.
+       ``tests/test_redundancy.py::test_g_below_two_refused`` refuses g = 1, and
+       ``test_first_cut_passes_with_two_cells`` checks the first cut with g = 2. The value of g in
+       spec/dac10.toml comes with the sizing.
    * - R5
      - The sizing wrote the committed sizes.json itself, so ``[[rebuilt]]`` compared the file with itself. A
        fault build through ``make`` would size the design again and undo double_mid_source.
@@ -104,8 +113,10 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
      - medium
      - The measurement of section III-C.1 reports such weights as saturated (*witradix architecture*,
        "Algorithms").
-     - Later, by the reference model of the measurement algorithm, with a test in which one source is one gap
-       too large. Not built yet, and kept on signoff/pending until it is.
+     - Now, by the reference model of the measurement algorithm. ``tests/test_model.py::test_measure_by_hand``
+       has a source one gap too large whose weight must be reported as saturated, and
+       ``tests/test_yields.py::test_a_gap_above_source_two_fails_every_converter`` shows that such a gap fails
+       the DNL of every converter.
 
 Checked and holding
 -------------------
@@ -114,7 +125,9 @@ These are the reviewers' results. Only the first was run again at the time of th
 carried over as the reviewers reported them.
 
 - Equation (8) gives Table I, and the yield rule picks 16 sources at 12 bits, where 15 sources reach 84 % to
-  87 % (the review's behavioural model).
+  87 % (the review's behavioural model). Our own model agrees. ``witradix radix`` picks 16 sources, and 15
+  sources passed 86.8 % of the 1536 converters run before the search stopped them (see *Redundancy,
+  measurement and pre-correction models*).
 - The ascending measurement loop gives an INL near 96 LSB, and doubling any of sources 3 to 10 gives a DNL of
   1.5 to 112 LSB (the review's behavioural model). Both ascending_measurement and double_mid_source can
   therefore fail their rows once the clean design passes.

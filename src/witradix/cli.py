@@ -170,6 +170,10 @@ def main(argv=None):
     except (ModelError, RedundancyError, WeightsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    except BrokenPipeError:
+        # output cut short by a reader such as head; keep Python from failing again on the flush at exit
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 1
 
 
 if __name__ == "__main__":
