@@ -134,7 +134,7 @@ def test_single_units_then_multi_unit_cells():
 
 def test_point_without_a_cell_type_refused():
     bad = Point("ss", {"unit": 1.0}, {"unit": 0.05, "cell8": 0.02})
-    with pytest.raises(RedundancyError, match="ss has no positive current for cell type cell8"):
+    with pytest.raises(RedundancyError, match="current of cell type cell8 at ss must be a positive number"):
         integer_sources(4, 2, 4, [UNIT, CELL8], [bad])
 
 
@@ -180,7 +180,7 @@ def test_worst_point_decides(order):
     count, trials = smallest_count(4, lambda n: {name: values[name] for name in order} if n == 4
                                    else {"tt": passing(20000)}, 0.99, 20000, 6)
     assert count == 5
-    assert trials[0].worst[0] == "ss"
+    assert not trials[0].passed and set(trials[0].yields) == {"tt", "ss"}
 
 
 def test_integer_search_small_converter():

@@ -67,9 +67,6 @@ def correct(args):
 
     measured = weights.read(args.weights)
     bits, table = measured.bits, measured.weights
-    top = 2 ** bits - 1
-    if not 0 <= args.code <= top:
-        raise model.ModelError(f"code {args.code} lies outside 0 to {top} for {bits} bits")
     patterns, residue = model.precorrect(table, [args.code], bits)
     pattern = patterns[0]
     print(f"code {args.code} of {bits} bits, {len(table)} sources, weight sum {sum(table):g}")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-CHUNK = 32                     # converters a block, small enough to stay in cache
+CHUNK = 32                     # converters a block
 
 
 class ModelError(ValueError):
@@ -73,9 +73,13 @@ def _check_weights(weights):
     return weights.astype(np.float64 if weights.dtype.kind == "f" else np.int64)
 
 
-def check_codes(codes, bits):
+def check_bits(bits):
     if not isinstance(bits, int) or isinstance(bits, bool) or not 1 <= bits <= 24:
         raise ModelError(f"bits must be a whole number from 1 to 24, not {bits!r}")
+
+
+def check_codes(codes, bits):
+    check_bits(bits)
     codes = np.asarray(codes)
     if codes.dtype.kind not in "iu":
         raise ModelError("codes must be whole numbers")
@@ -85,33 +89,22 @@ def check_codes(codes, bits):
 
 
 def _steer(weights, codes, bits):
-    """Fig. 6 from the largest source down: yields (source, to outn) per source, then the residue times M.
+    """Fig. 6 from the largest source down: the sources sent to outn (..., codes, sources) and the residue times M.
 
     The residue is kept multiplied by M = 2^bits - 1, so that integer weights stay exact."""
     top = 2 ** bits - 1
     total = weights.sum(axis=-1)[..., None]
-    if weights.dtype.kind == "f":
-        kind = np.float64
-    elif 2 * (top + 1) * int(total.max()) < 2 ** 31:
-        kind = np.int32
-    elif 2 * (top + 1) * int(total.max()) < 2 ** 63:
-        kind = np.int64
-    else:
+    if weights.dtype.kind == "i" and 2 * (top + 1) * int(total.max()) >= 2 ** 63:
         raise ModelError(f"integer weights summing to {int(total.max())} overflow at {bits} bits")
-    residue = ((2 * codes - top) * total).astype(kind)
-    steps = (top * weights).astype(kind)
-    negative = np.empty(residue.shape, dtype=bool)
-    scratch = np.empty(residue.shape, dtype=kind)
-
-    # subtract every weight and add twice those that go negative, without where= (slow in numpy)
+    residue = (2 * codes - top) * total
+    steps = top * weights
+    outn = np.empty(residue.shape + weights.shape[-1:], dtype=bool)
     for j in range(weights.shape[-1] - 1, -1, -1):
-        np.less(residue, 0, out=negative)
-        step = steps[..., j, None]
-        np.subtract(residue, step, out=residue)
-        np.multiply(negative, 2 * step, out=scratch)
-        np.add(residue, scratch, out=residue)
-        yield j, negative
-    yield None, residue
+        negative = residue < 0
+        outn[..., j] = negative
+        residue -= steps[..., j, None]
+        residue += 2 * steps[..., j, None] * negative
+    return outn, residue
 
 
 def precorrect(weights, codes, bits):
@@ -120,11 +113,8 @@ def precorrect(weights, codes, bits):
     Code c maps to the residue (2c - M) W / M with M = 2^bits - 1 and W the sum of the weights."""
     weights = _check_weights(weights)
     codes = check_codes(codes, bits)
-    patterns = np.zeros(weights.shape[:-1] + codes.shape + weights.shape[-1:], dtype=bool)
-    for j, result in _steer(weights, codes, bits):
-        if j is None:
-            return patterns, result / (2 ** bits - 1)
-        patterns[..., j] = ~result
+    outn, residue = _steer(weights, codes, bits)
+    return ~outn, residue / (2 ** bits - 1)
 
 
 def corrected_levels(weights, currents, bits):
@@ -133,15 +123,9 @@ def corrected_levels(weights, currents, bits):
     currents = np.asarray(currents, dtype=float)
     if currents.shape != weights.shape:
         raise ModelError(f"currents of shape {currents.shape} do not match weights of shape {weights.shape}")
-    check_codes(np.zeros(0, dtype=np.int64), bits)
-    codes = np.arange(2 ** bits)
-    levels = np.repeat(currents.sum(axis=-1)[..., None], codes.size, axis=-1)
-    scratch = np.empty(levels.shape)
-    for j, negative in _steer(weights, codes, bits):
-        if j is None:
-            return levels
-        np.multiply(negative, currents[..., j, None], out=scratch)
-        np.subtract(levels, scratch, out=levels)
+    check_bits(bits)
+    outn, _ = _steer(weights, np.arange(2 ** bits), bits)
+    return currents.sum(axis=-1)[..., None] - np.einsum("...ck,...k->...c", outn, currents)
 
 
 # LINEARITY

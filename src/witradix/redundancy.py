@@ -8,16 +8,19 @@ class RedundancyError(ValueError):
 
 def conventional_sigma(bits):
     """sigma_u/I_u of equation (2): 0.5 LSB INL at 3 sigma for a binary converter."""
-    if not isinstance(bits, int) or bits < 1:
+    if not isinstance(bits, int) or isinstance(bits, bool) or bits < 1:
         raise RedundancyError(f"bits must be a whole number of at least 1, not {bits!r}")
     return 1.0 / (6.0 * math.sqrt(2 ** (bits - 1)))
 
 
-def _check_spread(sigma, lam):
-    if not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma > 0):
-        raise RedundancyError(f"sigma must be a positive number, not {sigma!r}")
-    if not (isinstance(lam, (int, float)) and math.isfinite(lam) and lam > 0):
-        raise RedundancyError(f"lambda must be a positive number, not {lam!r}")
+def _check_positive(value, name):
+    if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0):
+        raise RedundancyError(f"{name} must be a positive number, not {value!r}")
+
+
+def _check_count(count):
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise RedundancyError(f"the number of sources must be a whole number of at least 1, not {count!r}")
 
 
 def next_alpha(total, variance, sigma, lam):
@@ -36,9 +39,9 @@ def next_alpha(total, variance, sigma, lam):
 
 def alphas(count, sigma, lam):
     """The first count alphas of equation (8), in units of I_u."""
-    _check_spread(sigma, lam)
-    if not isinstance(count, int) or count < 1:
-        raise RedundancyError(f"the number of sources must be a whole number of at least 1, not {count!r}")
+    _check_positive(sigma, "sigma")
+    _check_positive(lam, "lambda")
+    _check_count(count)
     table = []
     for _ in range(count):
         total = sum(table)
@@ -112,8 +115,7 @@ class Design:
 def _validate(types, points, g, lam):
     if not isinstance(g, int) or isinstance(g, bool) or g < 2:
         raise RedundancyError(f"g must be a whole number of at least 2 cells, not {g!r} (finding R4)")
-    if not (isinstance(lam, (int, float)) and math.isfinite(lam) and lam > 0):
-        raise RedundancyError(f"lambda must be a positive number, not {lam!r}")
+    _check_positive(lam, "lambda")
     if not types:
         raise RedundancyError("no cell type given")
     if not points:
@@ -131,9 +133,7 @@ def _validate(types, points, g, lam):
     for point in points:
         for cell in types:
             for table, what in ((point.current, "current"), (point.sigma, "sigma")):
-                value = table.get(cell.name)
-                if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-                    raise RedundancyError(f"point {point.name} has no positive {what} for cell type {cell.name}")
+                _check_positive(table.get(cell.name), f"the {what} of cell type {cell.name} at {point.name}")
 
 
 def _cell_for(types, units):
@@ -164,8 +164,7 @@ def integer_sources(count, g, lam, types, points):
     with that point's per-unit current of the source's cell type. The count is the least over the points, so
     the point with the largest per-unit current normally sets it."""
     _validate(types, points, g, lam)
-    if not isinstance(count, int) or count < 1:
-        raise RedundancyError(f"the number of sources must be a whole number of at least 1, not {count!r}")
+    _check_count(count)
     design = Design(g=g, lam=lam, types=list(types), points=list(points))
 
     for index in range(count):
@@ -177,7 +176,7 @@ def integer_sources(count, g, lam, types, points):
             raise RedundancyError(f"source {index} gets no cell of {cell.name}: equation (8) allows "
                                   f"{min(allowed):.3f} unit currents")
         design.sources.append(Source(index=index, cell=cell, cells=cells, alpha=min(allowed) / g))
-        check_constraint(design)
+    check_constraint(design)
     return design
 
 
@@ -219,10 +218,6 @@ class Trial:
     yields: dict               # point name -> model.Yield
     passed: bool
 
-    @property
-    def worst(self):
-        return min(self.yields.items(), key=lambda item: (item[1].fraction(item[1].both), item[0]))
-
 
 def smallest_count(bits, evaluate, target, converters, most):
     """The smallest count from bits up whose every yield reaches the target; evaluate(count) gives the yields.
@@ -250,7 +245,8 @@ def search_alphas(bits, sigma, lam, target=0.99, converters=20000, seed=1, most=
     Source j is Gaussian with mean alpha_j and spread sigma sqrt(alpha_j), in units of I_u."""
     from witradix.model import precorrected_yield
 
-    _check_spread(sigma, lam)
+    _check_positive(sigma, "sigma")
+    _check_positive(lam, "lambda")
 
     def evaluate(count):
         table = alphas(count, sigma, lam)

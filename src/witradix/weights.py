@@ -2,6 +2,8 @@ import json
 import math
 from dataclasses import dataclass
 
+from witradix.model import ModelError, check_bits
+
 KEYS = {"bits", "weights", "saturated", "run"}
 
 
@@ -37,8 +39,10 @@ def parse(text, name="weights"):
             raise WeightsError(f"{name}: no {key}")
 
     bits = data["bits"]
-    if not isinstance(bits, int) or isinstance(bits, bool) or not 1 <= bits <= 24:
-        raise WeightsError(f"{name}: bits must be a whole number from 1 to 24, not {bits!r}")
+    try:
+        check_bits(bits)
+    except ModelError as error:
+        raise WeightsError(f"{name}: {error}") from None
     weights = data["weights"]
     if not isinstance(weights, list) or not weights:
         raise WeightsError(f"{name}: weights must be a list of numbers, source 0 first")
