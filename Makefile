@@ -3,10 +3,15 @@ BUILD ?= build
 # the tree's own sources, so that a fault's patched copy runs its own code
 WITRADIX = PYTHONPATH=src $(PYTHON) -m witradix
 ARRAYS = $(BUILD)/gds/dac10_trial.gds
+CORNERS = tt,ss,ff
 
-.PHONY: all layout check-layout pytest yields signoff pending test clean
+.PHONY: all lut layout check-layout pytest yields signoff pending test clean
 
-all: layout check-layout signoff pending
+all: lut layout check-layout signoff pending
+
+lut:
+	$(WITRADIX) lut --device nfet_01v8 --corners $(CORNERS) --out $(BUILD)/lut
+	$(WITRADIX) lut --device pfet_01v8 --corners $(CORNERS) --out $(BUILD)/lut
 
 layout:
 	$(WITRADIX) cells --out $(BUILD)
@@ -32,6 +37,7 @@ test:
 	@set -e; \
 	step() { name=$$1; shift; start=$$(date +%s); "$$@"; echo "step $$name: $$(( $$(date +%s) - start )) s" >> $(BUILD)/steps.txt; }; \
 	mkdir -p $(BUILD); : > $(BUILD)/steps.txt; \
+	step lut $(MAKE) --no-print-directory lut; \
 	step build $(MAKE) --no-print-directory layout; \
 	step check-layout $(MAKE) --no-print-directory check-layout; \
 	step pytest $(MAKE) --no-print-directory pytest; \

@@ -104,6 +104,34 @@ def yields(args):
     return 0
 
 
+def numbers(text):
+    try:
+        return [float(value) for value in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a comma-separated list of numbers: {text}") from None
+
+
+def lut(args):
+    from witradix.lut.build import build, temperatures
+    from witradix.lut.kit import Kit
+    from witradix.lut.report import unit_table, write_all
+    from witradix.lut.table import Lut
+
+    kit = Kit(args.kit)
+    temps = args.temps or temperatures(args.limits)
+    corners = [corner for corner in args.corners.split(",") if corner]
+    command = " ".join(["witradix lut", f"--device {args.device}", f"--corners {','.join(corners)}",
+                        f"--temps {','.join(f'{value:g}' for value in temps)}", f"--seed {args.seed}"])
+    path = build(kit, args.device, corners, temps, args.out, jobs=args.jobs, seed=args.seed, command=command)
+    print(f"wrote {path}")
+    for written in write_all(path):
+        print(f"wrote {written}")
+    tables = Lut.read(path)
+    if "table" in tables.ratios:
+        print("\n".join(unit_table(tables, *args.unit)))
+    return 0
+
+
 def signoff(args):
     command = shutil.which("signoff")
     if command is None:
@@ -152,19 +180,35 @@ def main(argv=None):
     sub.add_argument("--seed", type=int, default=1, help="(default: 1)")
     sub.set_defaults(run=yields)
 
+    sub = commands.add_parser("lut", help="ngspice lookup tables of a device at every corner and temperature")
+    sub.add_argument("--device", required=True, help="kit device, e.g. nfet_01v8")
+    sub.add_argument("--corners", default="tt,ss,ff", help="(default: tt,ss,ff)")
+    sub.add_argument("--temps", type=numbers, help="comma-separated, in C (default: those of the limits file)")
+    sub.add_argument("--limits", default="signoff/dac10.limits.toml", help="(default: signoff/dac10.limits.toml)")
+    sub.add_argument("--kit", help="kit under PDK_ROOT (default: $PDK or sky130A)")
+    sub.add_argument("--out", default="build/lut", help="(default: build/lut)")
+    sub.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the number of cores)")
+    sub.add_argument("--seed", type=int, default=1, help="first mismatch seed (default: 1)")
+    sub.add_argument("--unit", type=float, nargs=3, default=(7.0, 0.5, 1.5e-7), metavar=("W", "L", "ID"),
+                     help="unit cell whose figures are printed, in um, um and A (default: 7 0.5 1.5e-7)")
+    sub.set_defaults(run=lut)
+
     # argparse's REMAINDER refuses a leading option such as --only, so signoff takes what is left over
     args, extra = parser.parse_known_args(argv)
     if extra and args.command != "signoff":
         parser.error(f"unrecognized arguments: {' '.join(extra)}")
     args.extra = extra
 
+    from witradix.lut.kit import KitError
+    from witradix.lut.spice import SpiceError
+    from witradix.lut.table import LutError
     from witradix.model import ModelError
     from witradix.redundancy import RedundancyError
     from witradix.weights import WeightsError
 
     try:
         return args.run(args)
-    except (ModelError, RedundancyError, WeightsError) as error:
+    except (KitError, LutError, ModelError, RedundancyError, SpiceError, WeightsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     except BrokenPipeError:

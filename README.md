@@ -14,8 +14,9 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 
 | command | what it does |
 |---|---|
-| `make` | the main job: draws the cells, runs the layout check and the sign-off, prints the open items |
-| `make test` | builds from source, runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, and prints the time of each step and the open items |
+| `make` | the main job: builds the lookup tables, draws the cells, runs the layout check and the sign-off, prints the open items |
+| `make test` | builds from source (lookup tables and cells), runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, and prints the time of each step and the open items |
+| `witradix lut --device nfet_01v8 --corners tt,ss,ff` | ngspice lookup tables of one device at every corner and at the temperatures of the limits file, written to build/lut with a CSV summary and plots, and the unit cell's figures at every point (doc/lut.rst) |
 | `witradix cells --out build` | draws the cells into build/gds and writes their netlists into build/schematic |
 | `witradix check-layout GDS` | the project's layout check of an array: a closed p-tap guard ring and a dummy row or column beyond every side |
 | `witradix signoff` | `signoff run signoff/dac10.toml` |
@@ -61,4 +62,4 @@ the locked file.
 | klayout (Python module from PyPI) | drawing and the layout check |
 | xschem | netlists of the cell schematics |
 | SKY130 PDK at $PDK_ROOT | models, xschem symbols and rule decks |
-| Python 3.11 with numpy and pytest | the tool and its tests |
+| Python 3.11 with numpy, matplotlib and pytest | the tool, its plots and its tests |
