@@ -44,6 +44,9 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        current-source device the array generator draws, the reference group included, must be at least 7 um
        wide.
 
+       The ratio tables of ``witradix lut`` give the current of 4 and 8-unit cells of the 7 um unit at all nine
+       points. At L = 0.5 um and 0.15 uA they are 1.0013 to 1.0614 (*Device lookup tables*, "The unit cell").
+
        Later, in full, by the full_scale row at ss -40 C and ff 27 C in the full-scale bench, and by a sizing
        test in which ``witradix size`` must refuse a narrow-bin cell mix. Neither is built yet, and both stay
        on signoff/pending until they are.
@@ -61,6 +64,8 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        ``tests/test_redundancy.py::test_counts_rounded_with_one_ratio_fail_where_it_is_larger`` rounds with a
        per-unit ratio of 1.0 and must fail at source 7 at a point of 1.063, and
        ``test_rounding_takes_the_largest_ratio`` rounds with both points in both orders.
+
+       The per-unit currents that the sizing will round with come from ``Lut.ratio`` of the lookup tables.
 
        Later, in full, by the sizing (``witradix size``) with the lookup-table currents at the nine points, and
        by the dnl row at ss in the linearity bench. Neither is built yet, and both stay on signoff/pending.
@@ -132,7 +137,9 @@ carried over as the reviewers reported them.
   1.5 to 112 LSB (the review's behavioural model). Both ascending_measurement and double_mid_source can
   therefore fail their rows once the clean design passes.
 - Array noise at 1 MHz was 23 to 27 pA/rtHz over the corners with a quiet gate line, and with a filter of
-  300 kohm to 500 kohm the total stayed near 25 to 29 pA/rtHz (the review's ngspice decks).
+  300 kohm to 500 kohm the total stayed near 25 to 29 pA/rtHz (the review's ngspice decks). Our lookup tables
+  give 0.287 to 0.297 pA/rtHz for one unit at 0.15 uA at the nine points, which is 23.4 to 24.2 pA/rtHz for
+  6647 units with a quiet gate line (*Device lookup tables*, "The unit cell").
 - A 2000-transistor netlist loads in about 9 s and 1.6 GB (the review's ngspice decks), and the benches fit the
   CI budget at -j 3.
 - A rough transistor model settled from 511 to 512 and back within 0.5 LSB in 0.9 ns with the 250 ohm, 1 pF

@@ -9,6 +9,7 @@ from witradix.lut import spice
 from witradix.lut.build import FORMAT, build, temperatures
 from witradix.lut.decks import QUANTITIES, Axes, mismatch
 from witradix.lut.kit import Kit, KitError
+from witradix.lut.report import unit_table, write_all
 from witradix.lut.table import Lut, LutError
 
 CASES = Path(__file__).parent / "cases"
@@ -297,3 +298,15 @@ def test_mismatch_samples_follow_the_seed(tmp_path):
     assert np.array_equal(samples[0], samples[1])
     assert not np.allclose(samples[0], samples[2])
     assert np.std(samples[0][0, 1:]) > 0
+
+
+def test_summary_and_plots_are_written(tmp_path):
+    path = tmp_path / "nfet_01v8.npz"
+    np.savez_compressed(path, **synthetic())
+    written = write_all(path)
+    assert [item.name for item in written] == ["nfet_01v8_summary.csv", "nfet_01v8_gmid.png"]
+    rows = (tmp_path / "nfet_01v8_summary.csv").read_text().splitlines()
+    assert len(rows) == 1 + 3 * 2
+    assert rows[0].startswith("corner,temp_c,w_um,l_um,bin,converged,vth_v,vgs_v_gmid10")
+    unit = unit_table(Lut.read(path), 7, 0.5, 1.5e-7)
+    assert unit[2].split()[:3] == ["tt", "27", "C"] and unit[2].split()[-1] == "-"

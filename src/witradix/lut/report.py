@@ -69,6 +69,23 @@ def _write(path, header, rows):
         writer.writerows(rows)
 
 
+def _panels(plt, count):
+    figure, axes = plt.subplots(1, count, figsize=(4.2 * count, 3.8), squeeze=False, sharey=True)
+    return figure, axes[0]
+
+
+def _finish(plt, figure, axes, xlabel, ylabel, path):
+    for axis in axes:
+        axis.set_xlabel(xlabel)
+        axis.grid(True, which="major", alpha=0.3)
+    axes[0].set_ylabel(ylabel)
+    axes[-1].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
 def plots(lut, folder, unit=7.0):
     import matplotlib
 
@@ -76,54 +93,34 @@ def plots(lut, folder, unit=7.0):
     import matplotlib.pyplot as plt
 
     folder = Path(folder)
-    written = []
     vds = int(np.argmin(abs(lut.vds - SUMMARY_VDS)))
     widths = list(lut.widths)
     width = widths.index(unit) if unit in widths else len(widths) - 1
     temp = lut.temps.index(27.0) if 27.0 in lut.temps else 0
 
-    figure, axes = plt.subplots(1, len(lut.corners), figsize=(4.2 * len(lut.corners), 3.8), squeeze=False,
-                                sharey=True)
+    figure, axes = _panels(plt, len(lut.corners))
     for c, corner in enumerate(lut.corners):
-        axis = axes[0, c]
         for l_index, length in enumerate(lut.lengths):
             current = lut.tables["id"][c, temp, width, l_index, vds]
             gm = lut.tables["gm"][c, temp, width, l_index, vds]
             keep = current > 1e-12 * lut.widths[width]
-            axis.semilogx(current[keep] / lut.widths[width], gm[keep] / current[keep], label=f"L {length:g} um")
-        axis.set_title(f"{lut.device} {corner} {lut.temps[temp]:g} C, W {lut.widths[width]:g} um, "
-                       f"VDS {lut.vds[vds]:g} V", fontsize=8)
-        axis.set_xlabel("ID/W (A/um)")
-        axis.grid(True, which="major", alpha=0.3)
-    axes[0, 0].set_ylabel("gm/ID (1/V)")
-    axes[0, -1].legend(fontsize=6)
-    figure.tight_layout()
-    path = folder / f"{lut.device}_gmid.png"
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    written.append(path)
+            axes[c].semilogx(current[keep] / lut.widths[width], gm[keep] / current[keep], label=f"L {length:g} um")
+        axes[c].set_title(f"{lut.device} {corner} {lut.temps[temp]:g} C, W {lut.widths[width]:g} um, "
+                          f"VDS {lut.vds[vds]:g} V", fontsize=8)
+    written = [_finish(plt, figure, axes, "ID/W (A/um)", "gm/ID (1/V)", folder / f"{lut.device}_gmid.png")]
 
     if "sigma" in lut.mismatch:
         widths = [float(value) for value in lut.mismatch["widths"]]
         lengths = [float(value) for value in lut.mismatch["lengths"]]
-        figure, axes = plt.subplots(1, len(widths), figsize=(4.2 * len(widths), 3.8), squeeze=False, sharey=True)
+        figure, axes = _panels(plt, len(widths))
         for w_index, value in enumerate(widths):
-            axis = axes[0, w_index]
             for l_index, length in enumerate(lengths):
                 mean = lut.mismatch["mean"][0, temp, w_index, l_index]
                 sigma = lut.mismatch["sigma"][0, temp, w_index, l_index]
-                axis.semilogx(mean, 100 * sigma, label=f"L {length:g} um")
-            axis.set_title(f"{lut.device} {lut.corners[0]}_mm {lut.temps[temp]:g} C, W {value:g} um, "
-                           f"{int(lut.mismatch['count'])} samples", fontsize=8)
-            axis.set_xlabel("ID (A)")
-            axis.grid(True, which="major", alpha=0.3)
-        axes[0, 0].set_ylabel("sigma(ID)/ID (%)")
-        axes[0, -1].legend(fontsize=6)
-        figure.tight_layout()
-        path = folder / f"{lut.device}_sigma.png"
-        figure.savefig(path, dpi=110)
-        plt.close(figure)
-        written.append(path)
+                axes[w_index].semilogx(mean, 100 * sigma, label=f"L {length:g} um")
+            axes[w_index].set_title(f"{lut.device} {lut.corners[0]}_mm {lut.temps[temp]:g} C, W {value:g} um, "
+                                    f"{int(lut.mismatch['count'])} samples", fontsize=8)
+        written.append(_finish(plt, figure, axes, "ID (A)", "sigma(ID)/ID (%)", folder / f"{lut.device}_sigma.png"))
     return written
 
 
