@@ -62,6 +62,8 @@ def test_cli_names_the_bad_input(capsys):
     assert "no device nfet_99v9" in capsys.readouterr().err
     assert main(["lut", "--device", "nfet_01v8", "--corners", "tt,zz", "--temps", "27"]) == 2
     assert "no corner zz" in capsys.readouterr().err
+    assert main(["lut", "--device", "../nfet_01v8", "--temps", "27"]) == 2
+    assert "is not a device name" in capsys.readouterr().err
     assert main(["lut", "--device", "nfet_01v8", "--kit", "nokit", "--temps", "27"]) == 2
     assert "kit nokit" in capsys.readouterr().err
 
@@ -272,6 +274,13 @@ def test_a_geometry_that_does_not_converge_is_recorded(tmp_path):
     # the kit's nfet_01v8 of W = 0.42 um, L = 20 um gives a singular matrix at ss, so its sweep is dropped
     axes = Axes(widths=(0.42, 7.0), lengths=(0.5, 20.0), vds=(0.1,), mismatch_widths=(), ratio_cells=())
     messages = []
+    (tmp_path / "nfet_01v8.npz").write_text("tables of an earlier build")
+    (tmp_path / "nfet_01v8_summary.csv").write_text("corner\n")
+    with pytest.raises(KitError, match="no corner zz"):
+        build(Kit(), "nfet_01v8", ["zz"], [125.0], tmp_path, axes=axes, jobs=1, log=messages.append)
+    with pytest.raises(spice.SpiceError, match="no corner or no temperature"):
+        build(Kit(), "nfet_01v8", ["ss"], [], tmp_path, axes=axes, jobs=1, log=messages.append)
+    assert not (tmp_path / "nfet_01v8_summary.csv").exists() and not (tmp_path / "nfet_01v8.npz").exists()
     path = build(Kit(), "nfet_01v8", ["ss"], [125.0], tmp_path, axes=axes, jobs=1, log=messages.append)
     assert "W 0.42 um L 20 um did not converge" in messages[-1]
     lut = Lut.read(path)

@@ -96,6 +96,14 @@ def _check_scale(values, expected, what):
 
 def build(kit, device_name, corners, temps, out, axes=None, jobs=None, seed=1, command="", log=None):
     """Run every deck over the cores and write OUT/DEVICE.npz; returns its path."""
+    if not re.fullmatch(r"\w+", device_name):
+        raise spice.SpiceError(f"{device_name!r} is not a device name")
+
+    # a failed build must not leave the last one's tables behind as if they were its own
+    out = Path(out)
+    for stale in [out / f"{device_name}.npz", *out.glob(f"{device_name}_*.*")]:
+        stale.unlink(missing_ok=True)
+
     axes = axes or decks.axes_for(device_name)
     log = log or (lambda text: print(text, file=sys.stderr, flush=True))
     device = kit.device(device_name)
@@ -109,7 +117,6 @@ def build(kit, device_name, corners, temps, out, axes=None, jobs=None, seed=1, c
     if not corners or not temps:
         raise spice.SpiceError("no corner or no temperature to run")
 
-    out = Path(out)
     runs = plan(device, corners, temps, axes, seed)
     folders = out / "runs" / device.name
     jobs = max(1, jobs or os.cpu_count() or 1)
