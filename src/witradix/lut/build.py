@@ -133,9 +133,9 @@ def build(kit, device_name, corners, temps, out, axes=None, jobs=None, seed=1, c
                 for other in waiting:
                     other.cancel()
                 raise
-            failed = "".join(f", W {axes.widths[int(name[1:].split('_')[0])]:g} um L "
-                             f"{axes.lengths[int(name.split('_')[1])]:g} um did not converge"
-                             for name in results[run].get("skipped", []))
+            places = decks.geometries(axes)
+            failed = "".join(f", W {axes.widths[places[name][0]]:g} um L {axes.lengths[places[name][1]]:g} um "
+                             "did not converge" for name in results[run].get("skipped", []))
             log(f"lut {device.name}: {done}/{len(runs)} {run.label} ({time.monotonic() - start:.0f} s){failed}")
 
     tables = assemble(device, corners, temps, axes, runs, results)
@@ -179,7 +179,7 @@ def assemble(device, corners, temps, axes, runs, results):
             noises = result["noise"]
             _check_scale(noises[:, 0], np.full(len(noises), axes.frequency), run.label + " noise")
             noises = noises[:, 1:].reshape(len(axes.vds), len(noise_vgs), len(result["instances"]))
-            places = {decks.instance(w, l): (w, l) for w in range(len(axes.widths)) for l in range(len(axes.lengths))}
+            places = decks.geometries(axes)
             for column, name in enumerate(result["instances"]):
                 w, l = places[name]
                 if result["bins"][column] != bins[w, l]:

@@ -68,6 +68,11 @@ def instance(width_index, length_index):
     return f"x{width_index}_{length_index}"
 
 
+def geometries(axes):
+    """Width and length index of every sweep instance, by name."""
+    return {instance(w, l): (w, l) for w in range(len(axes.widths)) for l in range(len(axes.lengths))}
+
+
 def sweep(kit, device, corner, temp, axes, skip=()):
     """Every width and length on one gate and one drain: dc sweeps of VGS at each VDS, then .noise."""
     polarity = device.polarity

@@ -8,6 +8,11 @@ class KitError(ValueError):
     pass
 
 
+def within(value, low, high):
+    """The simulator's bin rule, low <= value < high, in nanometres so that 0.15 um meets 1.5E-7 m."""
+    return round(low * 1000) <= round(value * 1000) < round(high * 1000)
+
+
 @dataclass(frozen=True)
 class Bin:
     number: int
@@ -17,11 +22,6 @@ class Bin:
     wmax: float
 
     def holds(self, width, length):
-        # the simulator's rule, min <= x < max, compared in nanometres so that 0.15 um meets 1.5E-7 m
-        def within(value, low, high):
-            nm = round(value * 1000)
-            return round(low * 1000) <= nm < round(high * 1000)
-
         return within(width, self.wmin, self.wmax) and within(length, self.lmin, self.lmax)
 
     @property
@@ -52,7 +52,7 @@ class Device:
         """Lower and upper edge of the width bin that holds width, in um."""
         edges = sorted({item.widths for item in self.bins})
         for low, high in edges:
-            if round(low * 1000) <= round(width * 1000) < round(high * 1000):
+            if within(width, low, high):
                 return (low, high)
         raise KitError(f"{self.name}: W = {width:g} um lies in no width bin of the kit "
                        f"({edges[0][0]:g} to {edges[-1][1]:g} um)")

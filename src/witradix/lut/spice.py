@@ -17,14 +17,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|^\s*\S*\s*error:|no such vector|singu
                      r"timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 
-def spiceinit(seed):
-    return "\n".join([
-        "set num_threads=1",
-        "set ngbehavior=hsa",
-        "set ng_nomodcheck",
-        f"set rndseed={seed}",
-        "",
-    ])
+SPICEINIT = "\n".join(["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", ""])
 
 
 def run(folder, deck, seed=1, name="deck"):
@@ -34,8 +27,8 @@ def run(folder, deck, seed=1, name="deck"):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(seed))
-    # ngspice draws the kit's AGAUSS while reading the deck, where only .options seed fixes it
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    # ngspice draws the kit's AGAUSS while reading the deck, where only .options seed fixes it, not rndseed
     title, _, body = deck.partition("\n")
     (folder / f"{name}.sp").write_text(f"{title}\n.options seed={seed}\n{body}")
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder.resolve()))

@@ -6,6 +6,7 @@ import numpy as np
 
 from witradix.lut.build import FORMAT
 from witradix.lut.decks import QUANTITIES
+from witradix.lut.kit import within
 
 # scale with the width; the rest do not
 EXTENSIVE = ("id", "gm", "gds", "cgg", "noise_power")
@@ -92,9 +93,9 @@ class Lut:
         try:
             with np.load(path, allow_pickle=False) as data:
                 return cls({key: data[key] for key in data.files}, path)
+        except LutError:
+            raise
         except (OSError, ValueError, zipfile.BadZipFile) as error:
-            if isinstance(error, LutError):
-                raise
             raise LutError(f"{path}: not a table file ({error})") from None
 
     @property
@@ -112,7 +113,7 @@ class Lut:
 
     def width_bin(self, width):
         for _, _, _, low, high in self.bin_edges:
-            if round(low * 1000) <= round(width * 1000) < round(high * 1000):
+            if within(width, low, high):
                 return (float(low), float(high))
         raise LutError(f"{self.device}: W = {width:g} um lies in no width bin")
 
