@@ -4,14 +4,27 @@ BUILD ?= build
 WITRADIX = PYTHONPATH=src $(PYTHON) -m witradix
 ARRAYS = $(BUILD)/gds/dac10_trial.gds
 CORNERS = tt,ss,ff
+SETUP = $(BUILD)/.setup
 
-.PHONY: all lut layout check-layout pytest yields signoff pending test clean
+.PHONY: all setup lut size layout check-layout pytest yields signoff pending test clean
 
-all: lut layout check-layout signoff pending
+all: setup lut size layout check-layout signoff pending
+
+# the package's dependencies and pytest, again whenever pyproject.toml changes; the single steps
+# leave it out, so that a fault's copy never reinstalls
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
+	@mkdir -p $(BUILD)
+	@touch $@
 
 lut:
 	$(WITRADIX) lut --device nfet_01v8 --corners $(CORNERS) --out $(BUILD)/lut
 	$(WITRADIX) lut --device pfet_01v8 --corners $(CORNERS) --out $(BUILD)/lut
+
+size:
+	$(WITRADIX) size spec/dac10.toml --out $(BUILD)/dac10
 
 layout:
 	$(WITRADIX) cells --out $(BUILD)
@@ -33,11 +46,12 @@ pending:
 	@grep -v '^\s*$$' signoff/pending
 
 # Each step is timed; the sign-off runs once, on what this target has just built.
-test:
+test: $(SETUP)
 	@set -e; \
 	step() { name=$$1; shift; start=$$(date +%s); "$$@"; echo "step $$name: $$(( $$(date +%s) - start )) s" >> $(BUILD)/steps.txt; }; \
 	mkdir -p $(BUILD); : > $(BUILD)/steps.txt; \
 	step lut $(MAKE) --no-print-directory lut; \
+	step size $(MAKE) --no-print-directory size; \
 	step build $(MAKE) --no-print-directory layout; \
 	step check-layout $(MAKE) --no-print-directory check-layout; \
 	step pytest $(MAKE) --no-print-directory pytest; \

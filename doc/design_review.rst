@@ -47,9 +47,15 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        The ratio tables of ``witradix lut`` give the current of 4 and 8-unit cells of the 7 um unit at all nine
        points. At L = 0.5 um and 0.15 uA they are 1.0013 to 1.0614 (*Device lookup tables*, "The unit cell").
 
-       Later, in full, by the full_scale row at ss -40 C and ff 27 C in the full-scale bench, and by a sizing
-       test in which ``witradix size`` must refuse a narrow-bin cell mix. Neither is built yet, and both stay
-       on signoff/pending until they are.
+       Now, by the sizing. ``tests/test_size.py::test_r1_narrow_bin_cells_with_a_unit_diode_are_refused``
+       sizes cells of four 0.42 um units with a diode of single units, and ``witradix size`` must refuse the
+       predicted full scale at a named point. The same mix in the widest bin with a replica group stays inside
+       the row, and the chosen design predicts 1.0068 to 1.0094 mA at the nine points (*Sizing*).
+       ``tests/test_size_fullscale.py`` holds that prediction at tt 27 C within 1 % of an ngspice operating
+       point of the schematic array.
+
+       Later, in full, by the full_scale row at ss -40 C and ff 27 C in the full-scale bench, not written yet
+       and kept on signoff/pending.
    * - R2
      - Unit counts rounded with tt currents. In the review's ngspice decks source 10 (192 cells of m = 4)
        carried 906.6 unit currents at ss 125 C against 835 for the sources below it. In the review's behavioural
@@ -65,10 +71,14 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        per-unit ratio of 1.0 and must fail at source 7 at a point of 1.063, and
        ``test_rounding_takes_the_largest_ratio`` rounds with both points in both orders.
 
-       The per-unit currents that the sizing will round with come from ``Lut.ratio`` of the lookup tables.
+       Now also by the sizing, which rounds with the per-unit currents of the sweep tables at the nine points.
+       ``tests/test_size.py::test_r2_counts_rounded_at_tt_fail_at_the_first_multi_unit_source`` rounds with
+       the tt 27 C currents of the tables and must fail constraint (4) at the first source of 8-unit cells
+       with those of ss 125 C, and ``test_r2_counts_rounded_at_the_worst_point_pass`` rounds at all nine
+       points and passes.
 
-       Later, in full, by the sizing (``witradix size``) with the lookup-table currents at the nine points, and
-       by the dnl row at ss in the linearity bench. Neither is built yet, and both stay on signoff/pending.
+       Later, in full, by the dnl row at ss in the linearity bench, not written yet and kept on
+       signoff/pending.
    * - R3
      - In the review's behavioural model a design with a yield of 93 % passes 38 of 40 samples with a
        probability near 0.5. The earlier rule of 199 passes in 200 bounds the yield only to 97 %, which gives
@@ -78,7 +88,9 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        with the lookup-table current of each cell type (*witradix architecture*, "Algorithms").
      - Now, in part, by the yield search of the redundancy solver.
        ``tests/test_redundancy.py::test_search_refuses_a_design_just_below_target`` refuses 19799 passes of
-       20000 and takes 19800, and ``witradix radix`` picks 16 sources at 12 bits.
+       20000 and takes 19800, and ``witradix radix`` picks 16 sources at 12 bits. The sizing requires the
+       yield at every one of the nine points, not at tt alone, and
+       ``tests/test_size.py::test_count_just_below_the_target_is_refused`` refuses 19799 at one point of two.
 
        Later, in full, by the mc_linearity row of the linearity bench, not written yet and kept on
        signoff/pending.
@@ -93,8 +105,10 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        an error (*witradix architecture*, "Algorithms").
      - Now, by the integer form of equation (8) in the redundancy solver.
        ``tests/test_redundancy.py::test_g_below_two_refused`` refuses g = 1, and
-       ``test_first_cut_passes_with_two_cells`` checks the first cut with g = 2. The value of g in
-       spec/dac10.toml comes with the sizing.
+       ``test_first_cut_passes_with_two_cells`` checks the first cut with g = 2,
+       ``test_constraint_broken_by_one_cell_fails`` and ``test_constraint_met_exactly_passes`` hold the check
+       at its edge, and ``tests/test_size.py::test_g_below_two_is_refused`` refuses g = 1 in spec/dac10.toml,
+       which sets g = 2.
    * - R5
      - The sizing wrote the committed sizes.json itself, so ``[[rebuilt]]`` compared the file with itself. A
        fault build through ``make`` would size the design again and undo double_mid_source.
@@ -102,9 +116,11 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
      - The sizing writes build/dac10/sizes.json. ``witradix build`` reads the committed
        design/dac10/sizes.json, ``[[rebuilt]]`` compares the two, and double_mid_source rebuilds with
        ``witradix build`` only (*witradix architecture*, "Tool").
-     - Later, by the ``[[rebuilt]]`` views and ``witradix build``, where a copy with one committed count
-       changed must fail rebuilt, and by the double_mid_source fault. Not built yet, and kept on
-       signoff/pending until it is.
+     - Now, in part. ``witradix size`` writes build/dac10/sizes.json only, and signoff/dac10.toml lists
+       design/dac10/sizes.json as a ``[[rebuilt]]`` view against it, which ``signoff run`` compares.
+
+       Later, by ``witradix build``, which reads only the committed file, and by the double_mid_source fault.
+       Neither is built yet, and both stay on signoff/pending.
    * - R6
      - If ``make test`` calls ``make``, the sign-off runs twice. The review puts that at about 87 minutes
        against the budget of 60.

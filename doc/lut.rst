@@ -34,6 +34,12 @@ spread over the cores.
        cells of 4 and 8 unit widths. The cells' drains follow the gate, so every device sits at the same VDS.
        The ratio is the cell's current over m times the unit's, at every length.
 
+The cascodes and switches of the stack have their sources above vss and their bulk on it. For nfet_01v8 a
+fourth deck, body, therefore holds the stack's geometries (W = 7 and 14 um, L = 0.15, 0.25, 0.5 and 1 um) with the
+bulk on a source of its own and repeats the VGS sweep at every VDS for VSB from 0 to 1.8 V in 0.3 V steps. It runs
+no .noise. The nine body runs added 7 s to the nfet_01v8 build on 8 cores (232 s against 225 s without them, run
+back to back on the same machine).
+
 .. list-table::
    :header-rows: 1
    :widths: 22 78
@@ -69,7 +75,7 @@ Files
    * - file
      - contents
    * - build/lut/DEVICE.npz
-     - the tables (format ``witradix-lut-1``), described below
+     - the tables (format ``witradix-lut-2``), described below
    * - build/lut/DEVICE_summary.csv
      - one row a point and geometry at VDS = 0.5 V: bin, convergence, VT, and at gm/ID of 10, 15 and 20 /V the
        VGS, ID/W, sigma(ID)/ID and the noise power over 2qI
@@ -110,6 +116,9 @@ Arrays in the npz file, with c, t, w, l, d and g the indices of corner, temperat
    * - ratio, ratio_vgs
      - c, t, ratio l, reference current, cell
      - ratio to m units, and the unit's VGS
+   * - body_id, body_gm, body_gds, body_cgg, body_vth, body_vdsat
+     - c, t, body w, body l, VSB, d, g
+     - as id to vdsat, on the axes body_widths, body_lengths and body_vsb, with body_converged
    * - device, kit, command, seed
      - scalars
      - what built the file
@@ -128,6 +137,8 @@ that is not finite where the model converged. Its lookups are the ones the sizin
   sigma times the square root of the area.
 - ``ratio(corner, temp, L, ID, m)`` gives the current of an m-unit cell over m units at the gate voltage that a
   unit fed ID sets.
+- ``op(..., vsb=VSB)`` reads the body tables instead, linearly in VSB. Because the body deck runs no .noise, such a
+  point takes its noise density from the plain tables at the same drain current and VDS.
 
 A width is interpolated only between tabulated widths of its own width bin, because the kit's current does not
 scale with width across bins. A request across a bin, outside the axes, on a geometry that did not converge or
@@ -233,7 +244,8 @@ Limits of the tables
 - nfet_01v8 of W = 0.42 um and L = 20 um gives a singular matrix at ss at all three temperatures. The build
   runs the sweep again without it, prints the geometry as not converged and leaves it NaN, and the reader refuses
   it. No other geometry failed.
-- The bulk is tied to the source. A cascode's threshold with its source above vss is not in the tables.
+- Outside the body geometries the bulk is tied to the source, so a device with its source above vss can only be
+  read at those geometries. Between the VSB rows the threshold's square-root rise is taken as linear.
 - Mismatch is tabulated at VDS = 0.5 V only, and only in the widest width bin.
 - The ratios hold for a unit of W = 7 um only. A unit of another width needs the tables run again with that
   unit.
@@ -268,4 +280,5 @@ which the file also tests.
 ``tests/test_lut.py`` checks the reader on tables of known EKV curves (gm/ID, current and width lookups, the
 width-bin refusal, length and VDS interpolation), the bins against the kit, the refusal of nokit, an unknown
 device or corner and garbled temperatures, every kind of garbled or truncated ngspice output, a geometry that
-does not converge, and the mismatch seed.
+does not converge, the mismatch seed, the body lookup on known curves with a lifted threshold, and a small body
+build that must meet the plain sweep at VSB = 0.

@@ -6,8 +6,8 @@ import pytest
 
 from witradix.cli import main
 from witradix.lut import spice
-from witradix.lut.build import FORMAT, build, temperatures
-from witradix.lut.decks import QUANTITIES, Axes, mismatch
+from witradix.lut.build import FORMAT, build, plan, temperatures
+from witradix.lut.decks import QUANTITIES, Axes, body, mismatch
 from witradix.lut.kit import Kit, KitError
 from witradix.lut.report import unit_table, write_all
 from witradix.lut.table import Lut, LutError
@@ -16,6 +16,8 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 UT = 0.025852  # kT/q at 300 K
 SLOPE = 1.4
+GAMMA = 0.4  # V^0.5, body factor of the known curves
+PHI = 0.8  # V
 
 
 # KIT
@@ -57,14 +59,16 @@ def test_cli_refuses_garbled_temperatures(capsys):
     assert "not a comma-separated list of numbers: 27,hot" in capsys.readouterr().err
 
 
-def test_cli_names_the_bad_input(capsys):
-    assert main(["lut", "--device", "nfet_99v9", "--temps", "27"]) == 2
+def test_cli_names_the_bad_input(capsys, tmp_path):
+    # a refused build first removes the tables of its output folder, so it must not be build/lut
+    out = ["--out", str(tmp_path)]
+    assert main(["lut", "--device", "nfet_99v9", "--temps", "27", *out]) == 2
     assert "no device nfet_99v9" in capsys.readouterr().err
-    assert main(["lut", "--device", "nfet_01v8", "--corners", "tt,zz", "--temps", "27"]) == 2
+    assert main(["lut", "--device", "nfet_01v8", "--corners", "tt,zz", "--temps", "27", *out]) == 2
     assert "no corner zz" in capsys.readouterr().err
-    assert main(["lut", "--device", "../nfet_01v8", "--temps", "27"]) == 2
+    assert main(["lut", "--device", "../nfet_01v8", "--temps", "27", *out]) == 2
     assert "is not a device name" in capsys.readouterr().err
-    assert main(["lut", "--device", "nfet_01v8", "--kit", "nokit", "--temps", "27"]) == 2
+    assert main(["lut", "--device", "nfet_01v8", "--kit", "nokit", "--temps", "27", *out]) == 2
     assert "kit nokit" in capsys.readouterr().err
 
 
@@ -167,6 +171,34 @@ def synthetic(widths=(5.0, 7.0, 14.0), lengths=(0.5, 1.0), vds=(0.5, 0.9)):
     return data
 
 
+def body_shift(vsb):
+    return GAMMA * (np.sqrt(PHI + vsb) - np.sqrt(PHI))
+
+
+def with_body(data, vsb=(0.0, 0.4, 0.8)):
+    """Body tables of the same known curves, with the threshold lifted by the body effect."""
+    widths, lengths, vds, vgs = data["widths"], data["lengths"], data["vds"], data["vgs"]
+    shape = (1, 1, len(widths), len(lengths), len(vsb), len(vds), len(vgs))
+    tables = {name: np.zeros(shape) for name in QUANTITIES}
+    for w_index, width in enumerate(widths):
+        for l_index, length in enumerate(lengths):
+            for b_index, source in enumerate(vsb):
+                threshold = 0.5 + body_shift(source)
+                for d_index, drain in enumerate(vds):
+                    current, gm = ekv(vgs, width, length, threshold)
+                    place = (0, 0, w_index, l_index, b_index, d_index)
+                    tables["id"][place] = current * (1 + 0.1 * drain)
+                    tables["gm"][place] = gm * (1 + 0.1 * drain)
+                    tables["gds"][place] = current * 0.01
+                    tables["cgg"][place] = 1e-15 * width * length
+                    tables["vth"][place] = threshold
+                    tables["vdsat"][place] = 0.1
+    data.update(body_widths=np.array(widths), body_lengths=np.array(lengths), body_vsb=np.array(vsb),
+                body_converged=np.ones(shape[:4], dtype=bool),
+                **{f"body_{name}": table for name, table in tables.items()})
+    return data
+
+
 def test_gm_id_lookup_matches_the_curve():
     lut = Lut(synthetic())
     for target in (5.0, 10.0, 20.0, 25.0):
@@ -243,6 +275,69 @@ def test_reader_refuses_a_point_it_does_not_hold():
         lut.op("tt", 27, 7, 0.5, 0.5, vgs=0.5, gm_id=10)
 
 
+# BODY
+
+def test_body_lookup_lifts_the_gate_by_the_threshold_shift():
+    lut = Lut(with_body(synthetic()))
+    plain = lut.op("tt", 27, 7, 0.5, 0.5, current=1.5e-7)
+    assert lut.op("tt", 27, 7, 0.5, 0.5, current=1.5e-7, vsb=0.0).vgs == pytest.approx(plain.vgs, abs=1e-9)
+    lifted = lut.op("tt", 27, 7, 0.5, 0.5, current=1.5e-7, vsb=0.8)
+    assert lifted.vgs - plain.vgs == pytest.approx(body_shift(0.8), abs=2e-3)
+    assert lifted.vth == pytest.approx(0.5 + body_shift(0.8)) and lifted.vsb == 0.8
+    assert plain.noise > 0
+
+
+def test_body_lookup_is_linear_between_source_voltages():
+    lut = Lut(with_body(synthetic()))
+    low, high = (lut.op("tt", 27, 10.5, 0.7, 0.6, current=2e-7, vsb=value).vgs for value in (0.4, 0.8))
+    assert lut.op("tt", 27, 10.5, 0.7, 0.6, current=2e-7, vsb=0.5).vgs == pytest.approx(0.75 * low + 0.25 * high,
+                                                                                       abs=1e-9)
+
+
+def test_body_lookup_takes_the_plain_noise_and_stays_on_its_axis():
+    lut = Lut(with_body(synthetic()))
+    point = lut.op("tt", 27, 7, 0.5, 0.5, vgs=0.65, vsb=0.4)
+    assert point.noise == lut.op("tt", 27, 7, 0.5, 0.5, current=point.id).noise
+    assert point.noise == pytest.approx(np.sqrt(2 * 1.602e-19 * point.id), rel=0.02)
+    with pytest.raises(LutError, match="VSB = 0.9 lies outside the table"):
+        lut.op("tt", 27, 7, 0.5, 0.5, vgs=0.5, vsb=0.9)
+    with pytest.raises(LutError, match="VSB = -0.1 lies outside the table"):
+        lut.op("tt", 27, 7, 0.5, 0.5, vgs=0.5, vsb=-0.1)
+    with pytest.raises(LutError, match="no body tables for nfet_01v8"):
+        Lut(synthetic()).op("tt", 27, 7, 0.5, 0.5, vgs=0.5, vsb=0.4)
+
+
+def test_reader_refuses_broken_body_tables():
+    data = with_body(synthetic())
+    data["body_gm"][0, 0, 0, 1, 2, 1, 90] = np.nan
+    with pytest.raises(LutError, match="body_gm holds a value that is not a finite number"):
+        Lut(data)
+    data = with_body(synthetic())
+    data["body_id"] = data["body_id"][:, :, :, :, :2]
+    with pytest.raises(LutError, match="body_id has shape"):
+        Lut(data)
+    data = with_body(synthetic())
+    del data["body_vdsat"]
+    with pytest.raises(LutError, match="no body_vdsat"):
+        Lut(data)
+    data = with_body(synthetic())
+    data["body_converged"] = data["body_converged"][:, :, :1]
+    with pytest.raises(LutError, match="body_converged has shape"):
+        Lut(data)
+
+
+def test_body_deck_lowers_the_bulk_below_the_source():
+    kit = Kit()
+    axes = Axes(body_widths=(7.0,), body_lengths=(0.5, 1.0), body_vsb=(0.0, 0.6), vds=(0.1, 0.5))
+    deck, instances, vectors = body(kit, kit.device("nfet_01v8"), "tt", 27.0, axes, skip=("x0_1",))
+    assert instances == ["x0_0"] and len(vectors) == len(QUANTITIES)
+    assert "x0_0 d g 0 b sky130_fd_pr__nfet_01v8 w=7 l=0.5" in deck
+    assert deck.count("alter vb dc = -0.6") == 1 and deck.count("dc vg 0 1.8 0.01") == 4
+    assert deck.count("showmod") == 1
+    deck, _, _ = body(kit, kit.device("pfet_01v8"), "tt", 27.0, axes)
+    assert deck.count("alter vb dc = 0.6") == 1 and "dc vg -0 -1.8 -0.01" in deck
+
+
 def test_reader_refuses_broken_tables(tmp_path):
     data = synthetic()
     data["gm"][0, 0, 1, 0, 0, 40] = np.nan
@@ -292,6 +387,31 @@ def test_a_geometry_that_does_not_converge_is_recorded(tmp_path):
         lut.sigma("ss", 125, 7, 0.5, 1e-7)
 
 
+def test_body_runs_leave_the_mismatch_seeds_alone():
+    device = Kit().device("nfet_01v8")
+    plain = Axes(ratio_cells=())
+    with_body_runs = Axes(ratio_cells=(), body_widths=(7.0,), body_lengths=(0.5,))
+
+    def seeds(axes):
+        runs = plan(device, ["tt", "ss"], [27.0, 125.0], axes, 1)
+        return [(run.corner, run.temp, run.group, run.seed) for run in runs if run.kind == "mismatch"]
+
+    assert seeds(with_body_runs) == seeds(plain)
+    assert len({seed for *_, seed in seeds(plain)}) == 4 * len(plain.mismatch_groups())
+    assert [run.kind for run in plan(device, ["tt"], [27.0], with_body_runs, 1)].count("body") == 1
+
+
+def test_body_sweep_meets_the_plain_sweep_at_zero_bias(tmp_path):
+    axes = Axes(widths=(7.0,), lengths=(0.5,), vds=(0.4,), noise_vgs=(0.2, 1.8, 0.8), mismatch_widths=(),
+                ratio_cells=(), body_widths=(7.0,), body_lengths=(0.5,), body_vsb=(0.0, 0.6))
+    path = build(Kit(), "nfet_01v8", ["tt"], [27.0], tmp_path, axes=axes, jobs=2, log=lambda text: None)
+    lut = Lut.read(path)
+    plain = lut.op("tt", 27, 7, 0.5, 0.4, current=1e-6)
+    assert lut.op("tt", 27, 7, 0.5, 0.4, current=1e-6, vsb=0.0).vgs == pytest.approx(plain.vgs, abs=1e-4)
+    lifted = lut.op("tt", 27, 7, 0.5, 0.4, current=1e-6, vsb=0.6)
+    assert 0.08 < lifted.vgs - plain.vgs < 0.2 and lifted.vth > plain.vth + 0.08
+
+
 def test_mismatch_samples_follow_the_seed(tmp_path):
     kit = Kit()
     device = kit.device("nfet_01v8")
@@ -302,7 +422,7 @@ def test_mismatch_samples_follow_the_seed(tmp_path):
         spice.run(tmp_path / folder, deck, seed, "mismatch")
         return spice.read_table(tmp_path / folder / "mismatch.txt", sources, 2)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         samples = list(pool.map(sample, ("first", "again", "other"), (5, 5, 6)))
     assert np.array_equal(samples[0], samples[1])
     assert not np.allclose(samples[0], samples[2])

@@ -132,6 +132,14 @@ def lut(args):
     return 0
 
 
+def size(args):
+    from witradix.size.run import size as run
+
+    sizes = run(args.spec, args.out, say=lambda line: print(line, flush=True))
+    print("\n".join(sizes["summary"]))
+    return 0
+
+
 def signoff(args):
     command = shutil.which("signoff")
     if command is None:
@@ -193,6 +201,11 @@ def main(argv=None):
                      help="unit cell whose figures are printed, in um, um and A (default: 7 0.5 1.5e-7)")
     sub.set_defaults(run=lut)
 
+    sub = commands.add_parser("size", help="every size of dac10 from the lookup tables and the solver")
+    sub.add_argument("spec", help="design intent, e.g. spec/dac10.toml")
+    sub.add_argument("--out", default="build/dac10", help="folder of sizes.json (default: build/dac10)")
+    sub.set_defaults(run=size)
+
     # argparse's REMAINDER refuses a leading option such as --only, so signoff takes what is left over
     args, extra = parser.parse_known_args(argv)
     if extra and args.command != "signoff":
@@ -204,11 +217,14 @@ def main(argv=None):
     from witradix.lut.table import LutError
     from witradix.model import ModelError
     from witradix.redundancy import RedundancyError
+    from witradix.size.design import SizingError
+    from witradix.size.spec import SpecError
     from witradix.weights import WeightsError
 
     try:
         return args.run(args)
-    except (KitError, LutError, ModelError, RedundancyError, SpiceError, WeightsError) as error:
+    except (KitError, LutError, ModelError, RedundancyError, SizingError, SpecError, SpiceError,
+            WeightsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     except BrokenPipeError:

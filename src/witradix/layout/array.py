@@ -106,7 +106,13 @@ def place(spec):
         columns = spec.columns.get(m)
         if not columns or columns < 1:
             raise ValueError(f"no column count for cells of m = {m}")
-        needed = len(devices[m])
+        # slots come in point-symmetric pairs, and an odd number of nets of odd count pads with one dummy
+        counts = defaultdict(int)
+        for net in devices[m]:
+            counts[net] += 1
+        odd = sum(1 for net, n in counts.items() if net != REF_DRAIN and n % 2)
+        needed = len(devices[m]) + odd % 2
+        needed += needed % 2
         row_pairs = -(-needed // (2 * columns))
         if m != inner and row_pairs % 2:
             row_pairs += 1
@@ -251,9 +257,49 @@ def head_places(row, half):
 
 # DRAWING
 
-def draw(layout, spec):
+@dataclass
+class Frame:
+    rows: list
+    taps: list               # (y1, y2) of every tap row, bottom up
+    inner: tuple             # x of the dummy zone's outer edges, left and right
+    outer: tuple             # the guard ring's outer box
+    island_height: float
+
+    @property
+    def width(self):
+        return self.outer[2] - self.outer[0]
+
+    @property
+    def height(self):
+        return self.outer[3] - self.outer[1]
+
+    def count(self, dummy):
+        return sum((device.drain == DUMMY) == dummy for row in self.rows for island in row.islands
+                   for device in island)
+
+    @property
+    def devices(self):
+        return self.count(dummy=False)
+
+    @property
+    def dummies(self):
+        return self.count(dummy=True)
+
+
+def _half_nets(row, half):
+    nets = []
+    for island in row.islands:
+        net = island[half].drain
+        if net != DUMMY and net not in nets:
+            nets.append(net)
+    if any(h[0] == REF_GATE for h in head_places(row, half)):
+        nets.append(REF_GATE)
+    return nets
+
+
+def frame(spec):
+    """Place every device and set the x and y of every row, the tap rows and the ring, without drawing."""
     rows = place(spec)
-    cell = layout.create_cell(spec.name)
     length = spec.length
     if length < minimum_length() - 1e-9:
         raise ValueError(f"L = {length} um leaves no room for a poly contact on the stripe (at least {minimum_length()} um)")
@@ -270,24 +316,13 @@ def draw(layout, spec):
             row.x.append((x, t.snap(x + w)))
             x += w + GAP
 
-    # track needs per row pair
-    def half_nets(row, half):
-        nets = []
-        for island in row.islands:
-            net = island[half].drain
-            if net != DUMMY and net not in nets:
-                nets.append(net)
-        if any(h[0] == REF_GATE for h in head_places(row, half)):
-            nets.append(REF_GATE)
-        return nets
-
-    # y positions
+    # y positions, with the track needs of each row pair
     y = 0.0
     taps = []
     for row in rows:
         taps.append((y, y + TAP_HEIGHT))
         y += TAP_HEIGHT
-        lower, upper = half_nets(row, 0), half_nets(row, 1)
+        lower, upper = _half_nets(row, 0), _half_nets(row, 1)
         needed = (len(lower) + len(upper)) * TRACK_PITCH - TAP_HEIGHT
         band = max(height + 2 * TAP_GAP, needed)
         band = t.snap_up(band)
@@ -300,12 +335,19 @@ def draw(layout, spec):
         y += band
     taps.append((y, y + TAP_HEIGHT))
     y += TAP_HEIGHT
-    top_tap = taps[-1]
 
-    x_min = min(r.x[0][0] for r in rows)
-    x_max = max(r.x[-1][1] for r in rows)
-    inner_left = x_min - ZONE
-    inner_right = x_max + ZONE
+    inner = (min(r.x[0][0] for r in rows) - ZONE, max(r.x[-1][1] for r in rows) + ZONE)
+    outer = (inner[0] - p.RING_WIDTH, -ZONE - p.RING_WIDTH, inner[1] + p.RING_WIDTH, y + ZONE + p.RING_WIDTH)
+    return Frame(rows, taps, inner, outer, height)
+
+
+def draw(layout, spec):
+    plan = frame(spec)
+    rows, taps, height = plan.rows, plan.taps, plan.island_height
+    cell = layout.create_cell(spec.name)
+    length = spec.length
+    top_tap = taps[-1]
+    inner_left, inner_right = plan.inner
 
     # IMPLANTS AND TAP ROWS
     for row in rows:
@@ -415,9 +457,7 @@ def draw(layout, spec):
         lowest[net] = min(lowest.get(net, y_track), y_track)
 
     # RING
-    ring_bottom = -ZONE
-    ring_top = y + ZONE
-    outer = (inner_left - p.RING_WIDTH, ring_bottom - p.RING_WIDTH, inner_right + p.RING_WIDTH, ring_top + p.RING_WIDTH)
+    outer = plan.outer
     p.guard_ring(cell, *outer)
     top_edge = outer[3]
 

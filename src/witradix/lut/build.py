@@ -12,14 +12,14 @@ import numpy as np
 from witradix.lut import decks, spice
 from witradix.lut.decks import QUANTITIES
 
-FORMAT = "witradix-lut-1"
+FORMAT = "witradix-lut-2"
 ATTEMPTS = 3  # sweep decks a point, each without the devices that failed before
 SINGULAR = re.compile(r"singular matrix:\s+check nodes? m\.(x\d+_\d+)\.")
 
 
 @dataclass(frozen=True)
 class Run:
-    kind: str  # sweep, mismatch or ratio
+    kind: str  # sweep, body, mismatch or ratio
     corner: str
     temp: float
     group: int = 0
@@ -38,22 +38,26 @@ class Run:
 
 def plan(device, corners, temps, axes, seed):
     runs = []
+    # the body runs are kept apart, so that a mismatch run's seed depends on the other runs only
+    body = []
     for corner in corners:
         for temp in temps:
             runs.append(Run("sweep", corner, temp, seed=seed))
+            if axes.body_widths:
+                body.append(Run("body", corner, temp, seed=seed))
             if axes.ratio_cells:
                 runs.append(Run("ratio", corner, temp, seed=seed))
             if axes.mismatch_widths:
                 for group in range(len(axes.mismatch_groups())):
                     # every mismatch run draws its own samples, so each gets a seed of its own
                     runs.append(Run("mismatch", corner, temp, group, seed=seed + len(runs)))
-    return runs
+    return body + runs
 
 
 def execute(kit, device, run, axes, folder):
     if folder.exists():
         shutil.rmtree(folder)
-    if run.kind == "sweep":
+    if run.kind in ("sweep", "body"):
         return sweep(kit, device, run, axes, folder)
     if run.kind == "mismatch":
         lengths = axes.mismatch_groups()[run.group]
@@ -67,26 +71,34 @@ def execute(kit, device, run, axes, folder):
 
 
 def sweep(kit, device, run, axes, folder):
-    """The sweep deck, run again without a device on which the kit's model fails to converge, which is then
-    recorded as not converged at this point. A failure that names no device fails the build."""
+    """The sweep or body deck, run again without a device on which the kit's model fails to converge, which is
+    then recorded as not converged at this point. A failure that names no device fails the build."""
     skipped = []
+    name = run.kind
     for attempt in range(ATTEMPTS):
         if folder.exists():
             shutil.rmtree(folder)
-        deck, instances, vectors, noises = decks.sweep(kit, device, run.corner, run.temp, axes, skipped)
+        if name == "body":
+            deck, instances, vectors = decks.body(kit, device, run.corner, run.temp, axes, skipped)
+        else:
+            deck, instances, vectors, noises = decks.sweep(kit, device, run.corner, run.temp, axes, skipped)
         try:
-            log = spice.run(folder, deck, run.seed, "sweep")
+            log = spice.run(folder, deck, run.seed, name)
         except spice.SpiceError:
-            log = (folder / "sweep.log").read_text() if (folder / "sweep.log").is_file() else ""
+            log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").is_file() else ""
             culprit = SINGULAR.search(log)
             if culprit is None or culprit.group(1) not in instances or attempt == ATTEMPTS - 1:
                 raise
             skipped.append(culprit.group(1))
             continue
         bins = spice.read_bins(log, instances)
+        found = {"instances": instances, "skipped": skipped, "bins": bins}
+        if name == "body":
+            rows = len(axes.body_vsb) * len(axes.vds) * len(axes.vgs_grid)
+            return found | {"body": spice.read_table(folder / "body.txt", vectors, rows)}
         sweep = spice.read_table(folder / "sweep.txt", vectors, len(axes.vds) * len(axes.vgs_grid))
         noise = spice.read_table(folder / "noise.txt", noises, len(axes.vds) * len(axes.noise_grid))
-        return {"instances": instances, "skipped": skipped, "bins": bins, "sweep": sweep, "noise": noise}
+        return found | {"sweep": sweep, "noise": noise}
 
 
 def _check_scale(values, expected, what):
@@ -111,9 +123,10 @@ def build(kit, device_name, corners, temps, out, axes=None, jobs=None, seed=1, c
     if axes.mismatch_widths:
         for corner in corners:
             kit.mismatch_corner(corner)
-    for width in axes.widths:
-        for length in axes.lengths:
-            device.bin(width, length)
+    for widths, lengths in ((axes.widths, axes.lengths), (axes.body_widths, axes.body_lengths)):
+        for width in widths:
+            for length in lengths:
+                device.bin(width, length)
     if not corners or not temps:
         raise spice.SpiceError("no corner or no temperature to run")
 
@@ -133,8 +146,10 @@ def build(kit, device_name, corners, temps, out, axes=None, jobs=None, seed=1, c
                 for other in waiting:
                     other.cancel()
                 raise
-            places = decks.geometries(axes)
-            failed = "".join(f", W {axes.widths[places[name][0]]:g} um L {axes.lengths[places[name][1]]:g} um "
+            body = run.kind == "body"
+            places = decks.geometries(axes, body)
+            widths, lengths = (axes.body_widths, axes.body_lengths) if body else (axes.widths, axes.lengths)
+            failed = "".join(f", W {widths[places[name][0]]:g} um L {lengths[places[name][1]]:g} um "
                              "did not converge" for name in results[run].get("skipped", []))
             log(f"lut {device.name}: {done}/{len(runs)} {run.label} ({time.monotonic() - start:.0f} s){failed}")
 
@@ -167,6 +182,11 @@ def assemble(device, corners, temps, axes, runs, results):
     ratio_shape = (len(corners), len(temps), len(axes.ratio_lengths), len(axes.ratio_currents))
     ratio = np.empty(ratio_shape + (len(axes.ratio_cells),))
     ratio_vgs = np.empty(ratio_shape)
+    body_shape = (len(corners), len(temps), len(axes.body_widths), len(axes.body_lengths))
+    body = {name: np.full(body_shape + (len(axes.body_vsb), len(axes.vds), len(vgs)), np.nan) for name in QUANTITIES}
+    body_converged = np.zeros(body_shape, dtype=bool)
+    body_bins = np.array([[device.bin(width, length).number for length in axes.body_lengths]
+                          for width in axes.body_widths], dtype=int).reshape(body_shape[2:])
 
     for run in runs:
         corner = corners.index(run.corner)
@@ -192,6 +212,23 @@ def assemble(device, corners, temps, axes, runs, results):
                     tables[quantity][corner, temp, w, l] = values[:, :, column, index]
                 noise[corner, temp, w, l] = noises[:, :, column]
                 if not np.all(tables["id"][corner, temp, w, l, :, -1] > 0):
+                    raise spice.SpiceError(f"{run.label}: {name} carries no current at the top of the VGS sweep")
+        elif run.kind == "body":
+            data = result["body"]
+            _check_scale(data[:, 0], polarity * np.tile(vgs, len(axes.body_vsb) * len(axes.vds)), run.label)
+            values = data[:, 1:].reshape(len(axes.body_vsb), len(axes.vds), len(vgs), len(result["instances"]),
+                                         len(QUANTITIES))
+            places = decks.geometries(axes, body=True)
+            for column, name in enumerate(result["instances"]):
+                w, l = places[name]
+                if result["bins"][column] != body_bins[w, l]:
+                    raise spice.SpiceError(f"{run.label}: ngspice chose bin {result['bins'][column]} for "
+                                           f"W = {axes.body_widths[w]:g} um, L = {axes.body_lengths[l]:g} um, "
+                                           f"where the kit's bounds give {body_bins[w, l]}")
+                body_converged[corner, temp, w, l] = True
+                for index, quantity in enumerate(QUANTITIES):
+                    body[quantity][corner, temp, w, l] = values[:, :, :, column, index]
+                if not np.all(body["id"][corner, temp, w, l, :, :, -1] > 0):
                     raise spice.SpiceError(f"{run.label}: {name} carries no current at the top of the VGS sweep")
         elif run.kind == "mismatch":
             lengths = axes.mismatch_groups()[run.group]
@@ -225,6 +262,11 @@ def assemble(device, corners, temps, axes, runs, results):
             mismatch_widths=np.array(axes.mismatch_widths), mismatch_lengths=np.array(axes.mismatch_lengths),
             mismatch_vgs=axes.mismatch_grid, mismatch_vds=axes.mismatch_vds, mismatch_count=axes.mismatch_count,
             mismatch_mean=mismatch_mean, mismatch_sigma=mismatch_sigma, mismatch_seeds=mismatch_seeds)
+    if axes.body_widths:
+        tables.update(
+            body_widths=np.array(axes.body_widths), body_lengths=np.array(axes.body_lengths),
+            body_vsb=np.array(axes.body_vsb), body_converged=body_converged,
+            **{f"body_{name}": table for name, table in body.items()})
     if axes.ratio_cells:
         tables.update(
             ratio_unit=axes.ratio_unit, ratio_cells=np.array(axes.ratio_cells),

@@ -28,6 +28,9 @@ class Axes:
     ratio_cells: tuple = (4, 8)
     ratio_lengths: tuple = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0)
     ratio_currents: tuple = (5e-8, 1e-7, 1.5e-7, 2e-7, 3e-7, 5e-7, 1e-6, 2e-6)  # A
+    body_widths: tuple = ()
+    body_lengths: tuple = ()
+    body_vsb: tuple = (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
 
     @property
     def vgs_grid(self):
@@ -68,9 +71,10 @@ def instance(width_index, length_index):
     return f"x{width_index}_{length_index}"
 
 
-def geometries(axes):
+def geometries(axes, body=False):
     """Width and length index of every sweep instance, by name."""
-    return {instance(w, l): (w, l) for w in range(len(axes.widths)) for l in range(len(axes.lengths))}
+    widths, lengths = (axes.body_widths, axes.body_lengths) if body else (axes.widths, axes.lengths)
+    return {instance(w, l): (w, l) for w in range(len(widths)) for l in range(len(lengths))}
 
 
 def sweep(kit, device, corner, temp, axes, skip=()):
@@ -111,6 +115,36 @@ def sweep(kit, device, corner, temp, axes, skip=()):
                       "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), instances, vectors, noises
+
+
+def body(kit, device, corner, temp, axes, skip=()):
+    """The body geometries with their bulk on a source of its own: dc sweeps of VGS at each VSB and VDS."""
+    polarity = device.polarity
+    instances = []
+    lines = _head(f"lut body {device.name} {corner} {temp:g} C", kit, corner, temp)
+    lines += ["vg g 0 dc 0", "vd d 0 dc 0", "vb b 0 dc 0"]
+    for width_index, width in enumerate(axes.body_widths):
+        for length_index, length in enumerate(axes.body_lengths):
+            name = instance(width_index, length_index)
+            if name in skip:
+                continue
+            instances.append(name)
+            lines.append(f"{name} d g 0 b {device.subckt} w={width:g} l={length:g}")
+    vectors = [probe(device, name, quantity) for name in instances for quantity in QUANTITIES]
+    start, stop, step = axes.vgs
+
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "save " + " ".join(vectors)]
+    for vsb_index, vsb in enumerate(axes.body_vsb):
+        lines.append(f"alter vb dc = {_signed(-vsb, polarity)}")
+        for vds_index, vds in enumerate(axes.vds):
+            lines += [f"alter vd dc = {_signed(vds, polarity)}",
+                      f"dc vg {_signed(start, polarity)} {_signed(stop, polarity)} {_signed(step, polarity)}"]
+            lines += _whole(vectors[0], len(axes.vgs_grid))
+            if vsb_index == 0 and vds_index == 0:
+                lines += [f"showmod m.{name}.{device.instance} : vth0" for name in instances]
+            lines += ["wrdata body.txt " + " ".join(vectors), "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), instances, vectors
 
 
 def mismatch(kit, device, corner, temp, axes, lengths):
@@ -161,8 +195,10 @@ def ratio(kit, device, corner, temp, axes):
     return "\n".join(lines), vectors
 
 
-# the switch drivers need no mismatch or ratio tables
-PROFILES = {"pfet_01v8": Axes(widths=(0.42, 0.55, 1.0, 2.0, 3.0, 5.0, 7.0, 14.0, 28.0), mismatch_widths=(),
+# the stack's cascodes and switches sit above vss, so nfet_01v8 gets a body sweep; the switch drivers need no
+# mismatch or ratio tables, and their sources sit on their bulk
+PROFILES = {"nfet_01v8": Axes(body_widths=(7.0, 14.0), body_lengths=(0.15, 0.25, 0.5, 1.0)),
+            "pfet_01v8": Axes(widths=(0.42, 0.55, 1.0, 2.0, 3.0, 5.0, 7.0, 14.0, 28.0), mismatch_widths=(),
                               ratio_cells=())}
 
 

@@ -1,5 +1,7 @@
+import bisect
+import math
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -26,25 +28,39 @@ class OperatingPoint:
     cgg: float
     vth: float
     vdsat: float
-    noise: float  # drain current noise density at the table's frequency, A/rtHz
+    drain_noise: float | None = None  # A/rtHz at the table's frequency
+    vsb: float | None = None  # V, where the point was read from the body tables
+    plain: object = field(default=None, repr=False, compare=False)
 
     @property
     def gm_id(self):
         return self.gm / self.id
 
+    @property
+    def noise(self):
+        """Drain current noise density at the table's frequency, A/rtHz. The body sweep runs no .noise, so a point
+        read at a VSB takes the noise of the plain tables at the same drain current and VDS."""
+        if self.drain_noise is not None:
+            return self.drain_noise
+        if self.plain is None:
+            raise LutError("this operating point carries no noise")
+        return self.plain().noise
+
 
 def _weights(value, axis, what, log=False):
     """Neighbours of value on a sorted axis and their linear weights; never outside the axis."""
-    axis = np.asarray(axis, dtype=float)
-    matches = np.flatnonzero(np.isclose(axis, value, rtol=1e-9, atol=1e-12))
-    if matches.size:
-        return [(int(matches[0]), 1.0)]
+    # plain floats, since the sizing calls this thousands of times on axes of a few points
+    axis = np.asarray(axis, dtype=float).tolist()
+    value = float(value)
+    for index, item in enumerate(axis):
+        if abs(item - value) <= 1e-12 + 1e-9 * abs(value):
+            return [(index, 1.0)]
     if not axis[0] < value < axis[-1]:
         raise LutError(f"{what} = {value:g} lies outside the table ({axis[0]:g} to {axis[-1]:g})")
-    upper = int(np.searchsorted(axis, value))
+    upper = bisect.bisect_left(axis, value)
     low, high, point = axis[upper - 1], axis[upper], value
     if log:
-        low, high, point = np.log(low), np.log(high), np.log(point)
+        low, high, point = math.log(low), math.log(high), math.log(point)
     fraction = (point - low) / (high - low)
     return [(upper - 1, 1.0 - fraction), (upper, fraction)]
 
@@ -52,6 +68,7 @@ def _weights(value, axis, what, log=False):
 class Lut:
     def __init__(self, data, path="tables"):
         self.path = str(path)
+        self._width_bins = {}
         try:
             if str(data["format"]) != FORMAT:
                 raise LutError(f"{self.path}: format {data['format']} is not {FORMAT}")
@@ -73,6 +90,11 @@ class Lut:
             self.ratios = {key[6:]: np.array(data[key]) for key in data if key.startswith("ratio_")}
             if "ratio" in data:
                 self.ratios["table"] = np.array(data["ratio"], dtype=float)
+            self.body = None
+            if "body_vsb" in data:
+                self.body = {name: np.array(data[f"body_{name}"], dtype=float) for name in
+                             ("widths", "lengths", "vsb", *QUANTITIES)}
+                self.body["converged"] = np.array(data["body_converged"], dtype=bool)
         except KeyError as error:
             raise LutError(f"{self.path}: no {error.args[0]} in the tables") from None
         shape = (len(self.corners), len(self.temps), len(self.widths), len(self.lengths), len(self.vds))
@@ -84,6 +106,17 @@ class Lut:
                 raise LutError(f"{self.path}: {name} has shape {table.shape}, not {shape + (columns,)}")
             if not np.all(np.isfinite(table[self.converged])):
                 raise LutError(f"{self.path}: {name} holds a value that is not a finite number")
+        if self.body is not None:
+            shape = (len(self.corners), len(self.temps), len(self.body["widths"]), len(self.body["lengths"]))
+            if self.body["converged"].shape != shape:
+                raise LutError(f"{self.path}: body_converged has shape {self.body['converged'].shape}, not {shape}")
+            shape += (len(self.body["vsb"]), len(self.vds), len(self.vgs))
+            for name in QUANTITIES:
+                table = self.body[name]
+                if table.shape != shape:
+                    raise LutError(f"{self.path}: body_{name} has shape {table.shape}, not {shape}")
+                if not np.all(np.isfinite(table[self.body["converged"]])):
+                    raise LutError(f"{self.path}: body_{name} holds a value that is not a finite number")
 
     @classmethod
     def read(cls, path):
@@ -112,10 +145,12 @@ class Lut:
         return self.corners.index(corner), matches[0]
 
     def width_bin(self, width):
-        for _, _, _, low, high in self.bin_edges:
-            if within(width, low, high):
-                return (float(low), float(high))
-        raise LutError(f"{self.device}: W = {width:g} um lies in no width bin")
+        if width not in self._width_bins:
+            found = [(float(low), float(high)) for _, _, _, low, high in self.bin_edges if within(width, low, high)]
+            if not found:
+                raise LutError(f"{self.device}: W = {width:g} um lies in no width bin")
+            self._width_bins[width] = found[0]
+        return self._width_bins[width]
 
     def bin(self, width, length):
         """Model bin of a tabulated width and length, as ngspice chose it."""
@@ -136,56 +171,77 @@ class Lut:
                                "the kit does not scale across bins")
         return neighbours
 
-    def op(self, corner, temp, width, length, vds, *, vgs=None, gm_id=None, current=None):
+    def op(self, corner, temp, width, length, vds, *, vgs=None, gm_id=None, current=None, vsb=None):
         """Operating point from exactly one of vgs, gm_id and current (A), interpolated in gm/ID, L, VDS and
-        W within its bin."""
+        W within its bin. With vsb (V) it is read from the body tables, linearly in VSB."""
         given = [name for name, value in (("vgs", vgs), ("gm_id", gm_id), ("current", current)) if value is not None]
         if len(given) != 1:
             raise LutError("give exactly one of vgs, gm_id and current")
         c, t = self._point(corner, temp)
+        if vsb is None:
+            widths, lengths, converged, tables = self.widths, self.lengths, self.converged, self.tables
+            slices = [(None, 1.0)]
+        else:
+            if self.body is None:
+                raise LutError(f"{self.path}: no body tables for {self.device}; build them again with witradix lut")
+            widths, lengths, converged = self.body["widths"], self.body["lengths"], self.body["converged"]
+            tables = {name: self.body[name] for name in QUANTITIES}
+            slices = _weights(vsb, self.body["vsb"], "VSB")
         density = None if current is None else current / width
         total = {}
-        for w_index, w_weight in self._width_weights(width, self.widths):
-            tabulated = self.widths[w_index]
-            for l_index, l_weight in _weights(length, self.lengths, "L", log=True):
-                if not self.converged[c, t, w_index, l_index]:
+        for w_index, w_weight in self._width_weights(width, widths):
+            tabulated = widths[w_index]
+            for l_index, l_weight in _weights(length, lengths, "L", log=True):
+                if not converged[c, t, w_index, l_index]:
                     raise LutError(f"{self.device}: the kit's model did not converge for W = {tabulated:g} um, "
-                                   f"L = {self.lengths[l_index]:g} um at {corner} {temp:g} C")
-                for d_index, d_weight in _weights(vds, self.vds, "VDS"):
-                    curves = {name: table[c, t, w_index, l_index, d_index] for name, table in self.tables.items()}
-                    noise = self.noise[c, t, w_index, l_index, d_index]
-                    where = f"{corner} {temp:g} C, W = {tabulated:g} um, L = {self.lengths[l_index]:g} um, " \
-                            f"VDS = {self.vds[d_index]:g} V"
-                    bias = vgs
-                    if gm_id is not None:
-                        bias = self._vgs_at_gm_id(curves, gm_id, where)
-                    elif density is not None:
-                        bias = self._vgs_at_current(curves["id"], density * tabulated, where)
-                    values = self._at(curves, noise, bias, where)
-                    weight = w_weight * l_weight * d_weight
-                    for name, value in values.items():
-                        if name in EXTENSIVE:
-                            value = value / tabulated
-                        total[name] = total.get(name, 0.0) + weight * value
+                                   f"L = {lengths[l_index]:g} um at {corner} {temp:g} C")
+                for b_index, b_weight in slices:
+                    for d_index, d_weight in _weights(vds, self.vds, "VDS"):
+                        place = (c, t, w_index, l_index) if b_index is None else (c, t, w_index, l_index, b_index)
+                        curves = {name: table[place + (d_index,)] for name, table in tables.items()}
+                        noise = None if b_index is not None else self.noise[c, t, w_index, l_index, d_index]
+                        where = f"{corner} {temp:g} C, W = {tabulated:g} um, L = {lengths[l_index]:g} um, " \
+                                f"VDS = {self.vds[d_index]:g} V"
+                        if b_index is not None:
+                            where += f", VSB = {self.body['vsb'][b_index]:g} V"
+                        bias = vgs
+                        if gm_id is not None:
+                            bias = self._vgs_at_gm_id(curves, gm_id, where)
+                        elif density is not None:
+                            bias = self._vgs_at_current(curves["id"], density * tabulated, where)
+                        values = self._at(curves, noise, bias, where)
+                        weight = w_weight * l_weight * b_weight * d_weight
+                        for name, value in values.items():
+                            if name in EXTENSIVE:
+                                value = value / tabulated
+                            total[name] = total.get(name, 0.0) + weight * value
         for name in EXTENSIVE:
-            total[name] *= width
-        noise = float(np.sqrt(total.pop("noise_power")))
-        return OperatingPoint(noise=noise, **{name: float(value) for name, value in total.items()})
+            if name in total:
+                total[name] *= width
+        values = {name: float(value) for name, value in total.items()}
+        if vsb is None:
+            return OperatingPoint(drain_noise=float(np.sqrt(values.pop("noise_power"))), **values)
+
+        def plain():
+            return self.op(corner, temp, width, length, vds, current=values["id"])
+
+        return OperatingPoint(vsb=float(vsb), plain=plain, **values)
 
     def _at(self, curves, noise, vgs, where):
         if not self.vgs[0] <= vgs <= self.vgs[-1]:
             raise LutError(f"VGS = {vgs:g} V lies outside the sweep at {where}")
-        if not self.noise_vgs[0] <= vgs <= self.noise_vgs[-1]:
-            raise LutError(f"VGS = {vgs:g} V lies outside the noise grid ({self.noise_vgs[0]:g} to "
-                           f"{self.noise_vgs[-1]:g} V) at {where}")
         values = {}
+        if noise is not None:
+            if not self.noise_vgs[0] <= vgs <= self.noise_vgs[-1]:
+                raise LutError(f"VGS = {vgs:g} V lies outside the noise grid ({self.noise_vgs[0]:g} to "
+                               f"{self.noise_vgs[-1]:g} V) at {where}")
+            values["noise_power"] = float(np.exp(np.interp(vgs, self.noise_vgs, np.log(np.maximum(noise, 1e-30) ** 2))))
         for name, curve in curves.items():
             # current, its derivatives and noise are close to exponential in VGS below threshold
             if name in LOGARITHMIC:
                 values[name] = float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(curve, 1e-30)))))
             else:
                 values[name] = float(np.interp(vgs, self.vgs, curve))
-        values["noise_power"] = float(np.exp(np.interp(vgs, self.noise_vgs, np.log(np.maximum(noise, 1e-30) ** 2))))
         values["vgs"] = vgs
         return values
 

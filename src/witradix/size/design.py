@@ -1,0 +1,113 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from witradix.lut.table import Lut, LutError
+
+
+DIGITS = 4                   # significant digits of every figure in sizes.json
+
+
+class SizingError(ValueError):
+    pass
+
+
+def rounded(value):
+    """Numbers to DIGITS significant digits, so that the file is the same wherever it is made."""
+    if isinstance(value, bool) or value is None or isinstance(value, str):
+        return value
+    if isinstance(value, int):
+        return value
+    if isinstance(value, float):
+        if not math.isfinite(value):
+            raise SizingError(f"a figure of the sizing is {value}")
+        return float(f"{value:.{DIGITS}g}")
+    if isinstance(value, dict):
+        return {str(key): rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    if hasattr(value, "item"):
+        return rounded(value.item())
+    raise SizingError(f"a figure of the sizing has the type {type(value).__name__}")
+
+
+@dataclass(frozen=True)
+class Unit:
+    width: float             # um
+    length: float            # um
+    current: float           # A, the reference current over the reference group's units
+
+
+@dataclass
+class Source:
+    index: int
+    m: int                   # unit widths per device
+    cells: int
+    currents: dict = field(default_factory=dict)   # point name -> A
+
+    @property
+    def units(self):
+        return self.m * self.cells
+
+    @property
+    def net(self):
+        return f"src{self.index}"
+
+
+@dataclass
+class Array:
+    """What the current-source stage hands on: the unit, the sources and the reference group."""
+    unit: Unit
+    sources: list
+    reference: dict          # m -> devices in the diode group
+    unit_currents: dict      # point name -> A, current of one single unit
+    unit_drain: float        # V, drain voltage of the units that the ratios were read at
+
+    def devices(self):
+        return sum(source.cells for source in self.sources) + sum(self.reference.values())
+
+    def units(self):
+        return sum(source.units for source in self.sources)
+
+    def reference_units(self):
+        return sum(m * count for m, count in self.reference.items())
+
+
+class Tables:
+    """The lookup tables of the devices a spec names, read once."""
+
+    def __init__(self, spec):
+        self.folder = Path(spec.tables)
+        self._tables = {}
+        for name in {spec.device, spec.stack_device, spec.driver_device}:
+            self._tables[name] = self._read(name)
+        self.source = self._tables[spec.device]
+        self.stack = self._tables[spec.stack_device]
+        self.driver = self._tables[spec.driver_device]
+
+    def _read(self, name):
+        try:
+            return Lut.read(self.folder / f"{name}.npz")
+        except LutError as error:
+            raise SizingError(str(error)) from None
+
+
+# ANALOG PATH
+
+@dataclass(frozen=True)
+class Fet:
+    device: str              # kit device name, e.g. nfet_01v8
+    width: float             # um, all fingers together
+    length: float            # um
+    fingers: int = 1
+
+
+@dataclass
+class SliceType:
+    """Cascode, switch pair and driver that several sources of similar current share."""
+    name: str
+    sources: list            # source indices
+    cascode: Fet
+    switch: Fet              # each device of the pair
+    driver_n: Fet
+    driver_p: Fet

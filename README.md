@@ -14,9 +14,10 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds the lookup tables, draws the cells, runs the layout check and the sign-off, prints the open items |
-| `make test` | builds from source (lookup tables and cells), runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, and prints the time of each step and the open items |
+| `make` | the main job: installs the package, builds the lookup tables, sizes dac10, draws the cells, runs the layout check and the sign-off, prints the open items |
+| `make test` | installs the package with pytest, builds from source (lookup tables, sizes and cells), runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, and prints the time of each step and the open items |
 | `witradix lut --device nfet_01v8 --corners tt,ss,ff` | ngspice lookup tables of one device at every corner and at the temperatures of the limits file, written to build/lut with a CSV summary and plots, and the unit cell's figures at every point (doc/lut.rst) |
+| `witradix size spec/dac10.toml` | every size of dac10 from the lookup tables and the redundancy solver, written to build/dac10/sizes.json with a summary first (doc/sizing.rst) |
 | `witradix cells --out build` | draws the cells into build/gds and writes their netlists into build/schematic |
 | `witradix check-layout GDS` | the project's layout check of an array: a closed p-tap guard ring and a dummy row or column beyond every side |
 | `witradix signoff` | `signoff run signoff/dac10.toml` |
@@ -30,8 +31,14 @@ A weights file holds `bits` and `weights` (source 0 first, in units of source 0'
 came from), for example `{"bits": 3, "weights": [1, 2, 3, 6], "run": "tt bench"}`. The weights must
 give at least 2^bits - 1 steps of the smallest weight above zero.
 
-Set up with `pip install ".[test]"` from the repository root. `make test` does not call `make`, so the sign-off
-runs once.
+Both make commands install what they use with `pip install ".[test]"` first, again whenever pyproject.toml
+changes. `make test` does not call `make`, so the sign-off runs once.
+
+spec/dac10.toml holds the design intent (bits, supply, reference current, full scale, loads, lambda, g, the
+yield target, the cell types and the devices). Every limit is read from signoff/dac10.limits.toml.
+design/dac10/sizes.json is the committed copy of the sizing's output, which the layout build reads. The
+sign-off compares it with build/dac10/sizes.json, so after a change to the sizing, its spec or the tables, copy
+the new file over and commit it.
 
 ## Cells
 
@@ -58,7 +65,8 @@ the locked file.
 | tool | used for |
 |---|---|
 | signoff | the sign-off (DRC, LVS, extraction, benches, faults) |
-| ngspice, magic, netgen | simulation, extraction and LVS, run by signoff |
+| ngspice | the lookup tables, the second simulations of the tests, and the benches that signoff runs |
+| magic, netgen | extraction and LVS, run by signoff |
 | klayout (Python module from PyPI) | drawing and the layout check |
 | xschem | netlists of the cell schematics |
 | SKY130 PDK at $PDK_ROOT | models, xschem symbols and rule decks |
