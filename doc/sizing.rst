@@ -7,7 +7,8 @@ committed copy, which the layout build reads, and the sign-off lists it as a reb
 fails.
 
 The figures below are those of design/dac10/sizes.json as written by ``witradix size spec/dac10.toml`` on the
-tree of commit RUN_COMMIT, with the tables of ``make lut`` from the same tree. That run took 65 s on one core.
+tree of commit 10a2924, with the tables of ``make lut`` from the same tree. That run took 59 s on one core,
+of which 39 s went to the count search and 14 s to the unit screen.
 
 The chosen design
 -----------------
@@ -308,7 +309,8 @@ Stack and noise
 Checks against second simulations
 ---------------------------------
 
-The tests compare each kind of figure once with ngspice, at one point each.
+The tests compare each kind of figure once with ngspice, at one point each. The agreements below are those
+the tests printed on the tree of the commit that adds this note, whose design is that of 10a2924.
 
 .. list-table::
    :header-rows: 1
@@ -323,16 +325,19 @@ The tests compare each kind of figure once with ngspice, at one point each.
      - 0.99682 mA against 0.9977 mA predicted
      - 1 %
    * - noise at 1 MHz, tt 27 C
-     - .noise of the schematic sources, reference group and filter resistor
-     - array, gate line and total within 0.7 % (first-cut sources)
+     - .noise of the schematic sources, reference group and filter resistor, drains held at the nominal
+       unit drain
+     - total 26.506 pA/rtHz against 26.613 predicted, array and gate line within 0.5 % (first-cut sources
+       within 0.7 %)
      - 5 %
    * - headroom at ss 125 C
      - operating point of the slice of the largest source with the reference and bias branches
-     - every device within 9.4 mV (first-cut sources)
+     - every device within 2.8 mV (first-cut sources within 9.4 mV)
      - 20 mV
 
 Each test also shows that a prediction twice or half as large, or of the wrong sense, falls outside its band.
-The noise and headroom checks run on the first-cut sources in their own tests. R1 to R4 of the design review
+The noise and headroom checks run on the committed design, whose stack and filter are sized again from
+design/dac10/sizes.json and must come out the same, and on the first-cut sources. R1 to R4 of the design review
 are covered in ``tests/test_size.py`` (*Design review*).
 
 Limits

@@ -8,7 +8,7 @@ from witradix import redundancy
 from witradix.model import Yield
 from witradix.size import run, sources
 from witradix.size import spec as specs
-from witradix.size.design import SizingError, Tables
+from witradix.size.design import SizingError, Tables, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "dac10.toml"
@@ -315,3 +315,49 @@ def test_limits_with_a_garbled_resistor_corner_fail():
 
 def test_resistor_corners_come_from_the_limits(spec):
     assert {point.corner: point.res for point in spec.points} == {"tt": "nom", "ss": "high", "ff": "low"}
+
+
+# COMMITTED SIZES
+
+SIZES = ROOT / "design" / "dac10" / "sizes.json"
+
+
+def test_committed_sizes_read_back():
+    sizes = read_sizes(SIZES)
+    assert sizes.array.units() == sum(item["units"] for item in sizes.data["sources"])
+    assert sizes.array.reference_units() == sizes.data["reference"]["units"]
+    assert sorted(index for kind in sizes.slices for index in kind.sources) == list(range(len(sizes.array.sources)))
+    assert set(sizes.nodes) == set(NINE)
+
+
+def test_missing_sizes_fail(tmp_path):
+    with pytest.raises(SizingError, match="no sizes file"):
+        read_sizes(tmp_path / "sizes.json")
+
+
+def test_garbled_sizes_fail():
+    with pytest.raises(SizingError, match="size_sizes_garbled.json: not a JSON file"):
+        read_sizes(CASES / "size_sizes_garbled.json")
+
+
+def test_sizes_of_another_format_fail(tmp_path):
+    data = json.loads(SIZES.read_text())
+    data["format"] = "witradix-sizes-0"
+    (tmp_path / "sizes.json").write_text(json.dumps(data))
+    with pytest.raises(SizingError, match="not a sizes file of format"):
+        read_sizes(tmp_path / "sizes.json")
+
+
+@pytest.mark.parametrize("change, words", [("unit", "no key unit"), ("cells", "no key cells"),
+                                           ("units", "not its units")])
+def test_sizes_without_a_key_or_with_wrong_units_fail(tmp_path, change, words):
+    data = json.loads(SIZES.read_text())
+    if change == "unit":
+        del data["unit"]
+    elif change == "cells":
+        del data["sources"][3]["cells"]
+    else:
+        data["sources"][3]["units"] += 1
+    (tmp_path / "sizes.json").write_text(json.dumps(data))
+    with pytest.raises(SizingError, match=words):
+        read_sizes(tmp_path / "sizes.json")

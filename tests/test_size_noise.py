@@ -12,11 +12,12 @@ from witradix.lut.kit import Kit
 from witradix.lut.table import Lut
 from witradix.size import noise as noise_stage
 from witradix.size import spec as spec_reader
-from witradix.size.design import Array, Fet, SizingError, SliceType, Source, Unit
+from witradix.size.design import Array, Fet, SizingError, SliceType, Source, Unit, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FIRST_CUT = CASES / "size_noise_first_cut.json"
+SIZES = ROOT / "design" / "dac10" / "sizes.json"
 TYPICAL = "tt 27 C"
 
 # The prediction reads the kit's figures back from the tables, and interpolation in current, VGS and W leaves a
@@ -76,9 +77,24 @@ def first_cut(spec, case=FIRST_CUT):
     return array, stack
 
 
+def committed():
+    """The committed design, its currents and node voltages as the sizing wrote them."""
+    sizes = read_sizes(SIZES)
+    stack = SimpleNamespace(slices=sizes.slices, nodes=sizes.nodes, vcas=sizes.vcas)
+    return (sizes.array, stack), sizes.data["noise"]
+
+
 @pytest.fixture(scope="module")
 def design(spec):
     return first_cut(spec)
+
+
+@pytest.fixture(scope="module")
+def committed_result(spec, tables):
+    design, written = committed()
+    noise = noise_stage.budget(spec, tables, *design, log=quiet)
+    assert noise.filter.squares == pytest.approx(written["filter"]["squares"])
+    return design, noise
 
 
 @pytest.fixture(scope="module")
@@ -340,10 +356,13 @@ def agreement(simulated, predicted):
     return ratios, [name for name, (low, high) in BANDS.items() if not low < ratios[name] < high]
 
 
-@pytest.fixture(scope="module", params=["resistor", "capacitor"])
+@pytest.fixture(scope="module", params=["resistor", "capacitor", "committed"])
 def second(request, spec, tables, design, tmp_path_factory):
     array, _ = design
-    result = request.getfixturevalue("result" if request.param == "resistor" else "capacitor_result")
+    if request.param == "committed":
+        (array, _), result = request.getfixturevalue("committed_result")
+    else:
+        result = request.getfixturevalue("result" if request.param == "resistor" else "capacitor_result")
     point = next(point for point in spec.points if point.name == TYPICAL)
     kit = Kit(spec.kit)
     text, sources, line, names = deck(kit, spec, array, result, point)

@@ -9,11 +9,12 @@ import pytest
 
 from witradix.lut import spice
 from witradix.lut.kit import Kit
-from witradix.size.design import Array, Fet, SizingError, Source, Tables, Unit
+from witradix.size.design import Array, Fet, SizingError, Source, Tables, Unit, read_sizes
 from witradix.size.spec import read
 from witradix.size.stack import Margin, check, least, size_stack
 
 ROOT = Path(__file__).parent.parent
+SIZES = ROOT / "design" / "dac10" / "sizes.json"
 POINT = "ss 125 C"
 
 # FIRST-CUT ARRAY
@@ -202,10 +203,9 @@ def instance(kit, name, drain, gate, source, bulk, fet, count=None):
             f"l={fet.length:g} m={fet.fingers if count is None else count}")
 
 
-def slice_deck(spec, tables, kit, stack):
+def slice_deck(spec, tables, kit, stack, array):
     """The largest source's slice with the reference and bias branches, outputs held at the lowest swing."""
     point = point_named(spec, POINT)
-    array = first_cut(spec)
     source = array.sources[-1]
     kind = next(kind for kind in stack.slices if source.index in kind.sources)
     unit = Fet(spec.device, source.m * array.unit.width, array.unit.length)
@@ -241,8 +241,9 @@ def slice_deck(spec, tables, kit, stack):
              instance(kit, "xpd", "pg", "pg", "vdd", "vdd", bias.pmos_diode),
              instance(kit, "xpm", "vcas", "pg", "vdd", "vdd", bias.pmos_mirror),
              instance(kit, "xnd", "vcas", "vcas", "0", "0", bias.diode)]
-    places = {"xunit": ("source 12", "cell of 8 units"), "xcas": ("source 12", "cascode"),
-              "xswp": ("source 12", "switch"), "xrc": ("reference", "reference cascode"),
+    place = f"source {source.index}"
+    places = {"xunit": (place, "cell of 8 units"), "xcas": (place, "cascode"),
+              "xswp": (place, "switch"), "xrc": ("reference", "reference cascode"),
               "xr1": ("reference", "reference unit"), "xr8": ("reference", "reference cell of 8 units"),
               "xbm": ("bias", "mirror"), "xpd": ("bias", "pfet diode"), "xpm": ("bias", "pfet mirror"),
               "xnd": ("bias", "vcas diode")}
@@ -280,7 +281,7 @@ def body_deck(spec, kit, vgs_body, vgs_plain):
 def simulations(spec, tables, stack, tmp_path_factory):
     kit = Kit(spec.kit)
     point = point_named(spec, POINT)
-    slice_text, places, slice_vectors = slice_deck(spec, tables, kit, stack)
+    slice_text, places, slice_vectors = slice_deck(spec, tables, kit, stack, first_cut(spec))
     lookup = dict(corner=point.process, temp=point.temp, width=BODY_FET.width, length=BODY_FET.length,
                   vds=BODY_VDS, current=BODY_CURRENT)
     body_point = tables.stack.op(**lookup, vsb=BODY_VSB)
@@ -328,3 +329,35 @@ def test_body_lookup_matches_a_direct_operating_point(simulations):
     assert vth == pytest.approx(body_point.vth, abs=BODY_VOLTAGE_BAND)
     # the plain tables' gate, with the body effect left out, misses the current by far more than the band
     assert plain_current / BODY_CURRENT < BODY_CURRENT_BAND[0] / 2
+
+
+# COMMITTED DESIGN
+
+@pytest.fixture(scope="module")
+def committed(spec, tables, tmp_path_factory):
+    """The stack sized again from the committed array, which must give the committed slices, and its slice
+    simulated at ss 125 C."""
+    sizes = read_sizes(SIZES)
+    stack = size_stack(spec, tables, sizes.array)
+    assert stack.slices == sizes.slices
+    text, places, vectors = slice_deck(spec, tables, Kit(spec.kit), stack, sizes.array)
+    folder = tmp_path_factory.mktemp("committed_slice")
+    spice.run(folder, text, 1, "slice")
+    values = spice.read_table(folder / "op.txt", vectors, 1)[0, 1:]
+    simulated = {places[name]: abs(values[2 * index]) - abs(values[2 * index + 1]) for index, name in enumerate(places)}
+    return stack, simulated
+
+
+def test_committed_slice_agrees_with_the_predicted_margins(committed):
+    stack, simulated = committed
+    predicted = {(row.place, row.device): row.margin for row in stack.margins if row.point == POINT}
+    assert set(simulated) <= set(predicted)
+    assert not disagreements(predicted, simulated), {
+        place: (round(predicted[place], 4), round(margin, 4)) for place, margin in simulated.items()}
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+def test_committed_slice_rejects_a_scaled_prediction(committed, factor):
+    stack, simulated = committed
+    scaled = {(row.place, row.device): factor * row.margin for row in stack.margins if row.point == POINT}
+    assert disagreements(scaled, simulated)

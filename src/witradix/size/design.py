@@ -1,3 +1,4 @@
+import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -111,3 +112,57 @@ class SliceType:
     switch: Fet              # each device of the pair
     driver_n: Fet
     driver_p: Fet
+
+
+# COMMITTED SIZES
+
+SIZES_FORMAT = "witradix-sizes-1"
+
+
+@dataclass
+class Committed:
+    """A sizes file read back: the array and what the stack wrote of its slices and nodes."""
+    path: str
+    data: dict
+    array: Array
+    slices: list
+    nodes: dict              # point name -> {source index -> {"drain": V, "tail": V}}
+    vcas: dict               # point name -> V
+
+
+def read_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no sizes file; run witradix size")
+    try:
+        data = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a JSON file ({error})") from None
+    if not isinstance(data, dict) or data.get("format") != SIZES_FORMAT:
+        raise SizingError(f"{path}: not a sizes file of format {SIZES_FORMAT}")
+
+    def fet(item):
+        return Fet(item["device"], item["width_um"], item["length_um"], item["fingers"])
+
+    try:
+        unit = data["unit"]
+        sources = [Source(item["index"], item["m"], item["cells"], dict(item["current_A"]))
+                   for item in data["sources"]]
+        reference = {int(name[1:]): count for name, count in data["reference"]["cells"].items()}
+        array = Array(Unit(unit["W_um"], unit["L_um"], unit["current_A"]), sources, reference,
+                      {name: figures["current_A"] for name, figures in unit["at"].items()}, unit["drain_V"])
+        stack = data["stack"]
+        slices = [SliceType(kind["name"], list(kind["sources"]), fet(kind["cascode"]), fet(kind["switch"]),
+                            fet(kind["driver_n"]), fet(kind["driver_p"])) for kind in stack["slices"]]
+        nodes = {point: {int(index): node for index, node in figures.items()}
+                 for point, figures in stack["nodes_V"].items()}
+        vcas = dict(stack["vcas_V"])
+    except KeyError as error:
+        raise SizingError(f"{path}: no key {error.args[0]}") from None
+    except (TypeError, ValueError, AttributeError) as error:
+        raise SizingError(f"{path}: a value has the wrong form ({error})") from None
+    for source in sources:
+        if source.units != next(item["units"] for item in data["sources"] if item["index"] == source.index):
+            raise SizingError(f"{path}: source {source.index} holds {source.cells} cells of {source.m} units, "
+                              "not its units")
+    return Committed(str(path), data, array, slices, nodes, vcas)

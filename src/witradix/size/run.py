@@ -3,10 +3,9 @@ import time
 from pathlib import Path
 
 from witradix.size import sources as stage
-from witradix.size.design import SizingError, Tables, rounded
+from witradix.size.design import SIZES_FORMAT, SizingError, Tables, rounded
 from witradix.size.spec import read
 
-FORMAT = "witradix-sizes-1"
 
 
 class Clock:
@@ -100,7 +99,7 @@ def size(spec_path, out, root=None, say=print):
     clock.done(f"area ratio {ratio:.2f}")
 
     sizes = {
-        "format": FORMAT,
+        "format": SIZES_FORMAT,
         "summary": [],
         "spec": _relative(spec.path, root),
         "limits": _relative(spec.limits.path, root),
