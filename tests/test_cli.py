@@ -114,3 +114,27 @@ def test_yields_report():
     assert "64 converters a design, seed 5" in result.stdout
     assert "pre-corrected, 16 sources" in result.stdout and "99.9986 %" in result.stdout
     assert "conventional binary" in result.stdout and "96.2706 %" in result.stdout
+
+
+def test_size_names_a_missing_spec(tmp_path):
+    result = run(["size", str(tmp_path / "dac10.toml"), "--out", str(tmp_path / "out")], os.environ["PATH"])
+    assert result.returncode == 2
+    assert "no such spec file" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_size_names_missing_tables(tmp_path):
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    spec = tmp_path / "dac10.toml"
+    spec.write_text((root / "spec" / "dac10.toml").read_text()
+                    .replace('tables = "build/lut"', f'tables = "{tmp_path / "lut"}"')
+                    .replace('limits = "signoff/dac10.limits.toml"',
+                             f'limits = "{root / "signoff" / "dac10.limits.toml"}"'))
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "sizes.json").write_text("{}")
+    result = run(["size", str(spec), "--out", str(tmp_path / "out")], os.environ["PATH"])
+    assert result.returncode == 2
+    assert "no such tables; build them with witradix lut" in result.stderr
+    assert not (tmp_path / "out" / "sizes.json").exists()

@@ -39,6 +39,9 @@ def size(spec_path, out, root=None, say=print):
 
     clock = Clock(say)
     root = Path(root) if root is not None else Path.cwd()
+    # a failed run leaves no earlier sizes behind to be read as its own
+    target = Path(out) / "sizes.json"
+    target.unlink(missing_ok=True)
 
     clock.stage("spec and tables")
     spec = read(spec_path, root)
@@ -120,9 +123,7 @@ def size(spec_path, out, root=None, say=print):
     sizes = rounded(sizes)
 
     clock.stage("write")
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    target = out / "sizes.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(sizes, indent=1) + "\n")
     clock.done(_relative(target, root))
     say("size: stage times " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in clock.stages))

@@ -6,7 +6,7 @@ import numpy as np
 from witradix import redundancy
 from witradix.layout import array as generator
 from witradix.lut.table import LutError
-from witradix.model import precorrected_yield
+from witradix.model import needed, precorrected_yield
 from witradix.size.design import Array, SizingError, Source, Unit
 
 PASSES = 6                   # fixed-point passes of the unit current against the unit count
@@ -115,13 +115,6 @@ def reference_group(spec, sources, figures):
     return min(options, key=lambda option: (error(option), sum(option.values()), sorted(option.items())))
 
 
-def _nominal(spec, figures):
-    for item in figures:
-        if item.point.process == "tt" and abs(item.point.temp - 27) < 1e-9:
-            return item
-    raise SizingError("the points hold no tt 27 C")
-
-
 def full_scale(spec, sources, reference, figures):
     """I(outp) + I(outn) with every source on outp: the reference current times the mirror's ratio."""
     array = sum(source.units * figures.cells[source.m].ratio for source in sources)
@@ -203,6 +196,7 @@ def settle(spec, tables, width, length, count, vds):
     the unit current. Where that loop cycles, the sources are rounded against every point of every group in
     the cycle, and the group that this design gives back is taken."""
     types = [cell.units for cell in spec.cells]
+    # a start only: redundant designs hold about six units a step of the code
     reference = {1: max(1, round(2 ** spec.bits * 6 / spec.mirror_ratio))}
     history = []
     for _ in range(PASSES):
@@ -230,8 +224,9 @@ def _settle_cycle(spec, tables, width, length, count, vds, types, cycle):
                       f"(reference groups {cycle})")
 
 
-def yields(spec, trial, converters, points=None, stop=True):
-    """Behavioural yield of the rounded design at each point (all points unless given)."""
+def yields(spec, trial, converters, points=None):
+    """Behavioural yield of the rounded design at each point (all points unless given), up to the first point
+    that cannot reach the target."""
     result = {}
     for item in trial.figures:
         if points is not None and item.point.name not in points:
@@ -240,7 +235,7 @@ def yields(spec, trial, converters, points=None, stop=True):
         outcome = precorrected_yield(trial.design.currents(point), trial.design.spreads(point), spec.bits,
                                      converters, spec.seed, target=spec.target_yield, limit=spec.limits.lsb)
         result[item.point.name] = outcome
-        if stop and outcome.stopped:
+        if outcome.stopped:
             break
     return result
 
@@ -248,7 +243,7 @@ def yields(spec, trial, converters, points=None, stop=True):
 def search(spec, tables, width, length, vds, converters=None, points=None, progress=None):
     """The fewest sources whose yield reaches the target at every point."""
     converters = converters or spec.converters
-    least = _needed(spec, converters)
+    least = needed(spec.target_yield, converters)
     trials = []
     for count in range(spec.bits, spec.bits + MOST_EXTRA + 1):
         trial = settle(spec, tables, width, length, count, vds)
@@ -261,11 +256,6 @@ def search(spec, tables, width, length, vds, converters=None, points=None, progr
             return trial, trials
     raise SizingError(f"no count of sources from {spec.bits} to {spec.bits + MOST_EXTRA} reaches a yield of "
                       f"{spec.target_yield:.2%} over {converters} converters")
-
-
-def _needed(spec, converters):
-    from witradix.model import needed
-    return needed(spec.target_yield, converters)
 
 
 def passes(result, converters, least, names):
@@ -283,9 +273,8 @@ def worst_yield(result):
 def build_array(spec, trial, width, length, vds):
     sources = trial.sources
     for source in sources:
-        item = {f.point.name: f for f in trial.figures}
-        source.currents = {name: source.units * figures.cells[source.m].ratio * figures.unit_current
-                           for name, figures in item.items()}
+        source.currents = {figures.point.name: source.units * figures.cells[source.m].ratio * figures.unit_current
+                           for figures in trial.figures}
     return Array(unit=Unit(width, length, spec.reference_current / sum(m * c for m, c in trial.reference.items())),
                  sources=sources, reference=dict(trial.reference),
                  unit_currents={f.point.name: f.unit_current for f in trial.figures}, unit_drain=vds)
