@@ -162,3 +162,94 @@ carried over as the reviewers reported them.
   load (the review's ngspice decks).
 - The switch of the largest source sits at 0.53 V to 0.66 V at ss, lower than the first plan said, with over
   0.3 V left for the cascode and the unit (the review's ngspice decks).
+
+Review of the sizing
+--------------------
+
+The sizing (*Sizing*) fills in what the plan left open and departs from it in places: a unit length of 1 um
+instead of 0.5 um, a margin of 1.1 on the tables' spread, the yield required at all nine points, a reference
+group trimmed with extra single units, the cascode bias branch and the drain voltages it sets, the filter, and
+the conventional design. It had the same kind of review as the plan, by one reviewer who had no part in the
+sizing. The reviewer rebuilt the whole analog path in ngspice from design/dac10/sizes.json (every source with its
+cell count, cascodes, switches, drivers, the reference and bias branches and the kit's resistor) and ran
+operating points, .noise, transients and Monte Carlo decks on it, with at most two ngspice runs at a time. The
+decks gave the devices no drain or source areas, so drain capacitance is understated in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Output noise at 1 MHz and full-scale code was 133 to 201 pA/rtHz over the nine points against the noise
+       row of 40, where the sizing predicted 25.1 to 26.1. The cascode bias branch gave 131 to 200 of it, and
+       the vcas diode alone 168 at ff 27 C, almost all flicker. The drain nodes follow vcas and pull the shared
+       gate line through the units' gate-drain capacitance, and at 1 MHz the gate line is held only by its own
+       capacitance. With the gate line held by 1 F the bias branch gave 27.8, and with an ideal vcas the total
+       was 24.5 to 24.9. The sizing's noise model held every cascode gate quiet.
+     - high
+     - A filter on the source cascodes' vcas (a res_high_po resistor from the vcas diode and a MOS capacitor),
+       with the reference cascode left on the diode's own vcas, because on the filtered line the gate line
+       overshot to 21.5 mA of full scale at power-up. In the reviewer's decks 400 kohm and 25 pF gave 24.2 to
+       25.0 pA/rtHz. The noise model gains the gate line as a node and the bias branch as a contributor.
+     - Now, by the sizing's vcas filter (837 squares and 72 capacitor fingers, *Sizing*) and its noise model,
+       which puts the gate line and the drain nodes in one network at 1 MHz. ``tests/test_size_noise.py`` runs
+       .noise on the whole analog path built from design/dac10/sizes.json at tt 27 C and ff -40 C, holds the
+       sizing's total within 15 % and each contributor within 30 % (25.19 against 25.12 pA/rtHz at tt 27 C),
+       and shows that the same netlist without the vcas filter gives 170.4 pA/rtHz.
+
+       Later, by the noise row on the extracted dac10, and by a fault that removes the vcas filter and must
+       fail spec:noise. Neither the bench nor the fault exists yet, and dac10:spec:noise stays on
+       signoff/pending.
+   * - S2
+     - I(outp) alone settled after the 511 to 512 step in 6.1 ns at tt 27 C, 7.8 ns at ss 125 C, 6.1 ns at
+       ss -40 C and 4.9 ns at ff -40 C against the settling row of 5 ns, and in 8.4 ns and 9.4 ns with drawn
+       junction areas. The differential output settled in 1.6 to 2.7 ns. vcas dipped by about 30 mV on the
+       step, and the outp switch turned on one inverter delay after the outn switch turned off, so the tail
+       of source 12 fell to 0.33 V to 0.38 V at ss.
+     - medium
+     - The vcas filter of S1, which brought I(outp) to 2.6 to 4.0 ns (3.6 to 4.7 ns with junction areas) in
+       the reviewer's decks, and drivers that switch both gates together, which gave 1.2 to 1.7 ns at ss 125 C.
+     - Later, by the settling bench, which must hold the larger of I(outp) alone and the differential output at
+       ss 125 C and ss -40 C in both directions, and by the slice schematics of ``witradix build``, which set
+       the driver topology. Both are not built yet, and dac10:spec:settling stays on signoff/pending.
+   * - S3
+     - The area ratio of 1.56 rests on a conventional unit of 7 um by 10.86 um, because the mismatch tables
+       hold W = 7, 28 and 56 um only. In the reviewer's 400-sample Monte Carlo a unit of W = 1 um, L = 16 um
+       at 0.978 uA met sigma_u/I_u of 0.737 % at every corner (0.40 % to 0.62 %), with a VDSAT of 0.26 V to
+       0.44 V. Its 16368 um2 of gate would give a ratio of about 0.33.
+     - medium
+     - Narrow widths in the mismatch sweep, and the conventional unit's VDSAT bounded by the headroom its own
+       stack leaves.
+     - A listed miss for now. ``tests/test_size.py::test_conventional_unit_no_larger_than_a_narrow_unit``
+       requires no more than 16368 um2 and is marked as an expected failure. The area_ratio row stays on
+       signoff/pending with this reason.
+   * - S4
+     - With vcas quiet or filtered, the cascodes gave 4.1 to 6.4 pA/rtHz, over the 5 pA/rtHz share at five
+       points, against 1.0 to 1.7 predicted. The cause is the gate-line coupling of S1. The total still passed.
+     - low
+     - The gate-line node of S1 in the noise model.
+     - Now, by the same noise model and test as S1, in which the stack row (cascodes 5.1, switches 0.4 and
+       cascode bias 2.8 pA/rtHz at tt 27 C) agrees with ngspice within 2 %. The stack row stays over its share at
+       seven points, which the sizing prints, and the total meets the noise row.
+
+These held in the reviewer's decks:
+
+- The DC point agrees with the sizing. Full scale was 1.0064 to 1.0074 mA against 1.0068 to 1.0094 mA
+  predicted, and vg, vcas and the drain voltages were within 1.8 mV of the sizing's.
+- The least VDS - VDSAT was 98 mV at the reference cascode at ff 125 C, against 97.1 mV predicted.
+- The cell of 8 units carried 1.026 unit currents at its real drain voltage of 0.17 V, as the tables give at
+  0.3 V.
+- 1000-sample runs gave a unit spread of 3.24 % to 3.31 % at tt 27 C (tables 3.26 %) and 3.96 % to 4.05 % at
+  tt -40 C (tables 3.90 %), inside the margin of 1.1, with no difference between VDS of 0.17 V and 0.5 V.
+- With the transistor-level source currents, every one of 20000 converters passed at all nine points, and
+  weights measured at one temperature kept INL within 0.43 LSB and DNL within 0.35 LSB at the others.
+- The output resistance was 2.1 to 5.7 Mohm, which moves full scale by 0.05 to 0.12 LSB over 0.25 V of swing.
+- Full scale entered 0.5 LSB 74 to 87 us after a 1 us power-up ramp, without overshoot, with a reference that
+  cannot lift iref above vdd. A power-up bench must limit the reference in that way.
+- 1574 transistors against the cap of 2500 (1646 with the vcas filter of S1), and an array of 110003 um2
+  against the row of 120000 um2.

@@ -7,8 +7,8 @@ committed copy, which the layout build reads, and the sign-off lists it as a reb
 fails.
 
 The figures below are those of design/dac10/sizes.json as written by ``witradix size spec/dac10.toml`` on the
-tree of commit 10a2924, with the tables of ``make lut`` from the same tree. That run took 59 s on one core,
-of which 39 s went to the count search and 14 s to the unit screen.
+tree of commit RUN_COMMIT, with the tables of ``make lut`` from the same tree. That run took 80 s on one core,
+of which 49 s went to the count search and 18 s to the unit screen.
 
 The chosen design
 -----------------
@@ -166,8 +166,8 @@ Full scale runs from 1.0068 mA (ff -40 C) to 1.0094 mA (ff 125 C), well inside t
 
 The array's floor plan, from the layout generator's own placement without drawing, is 358 um by 307 um
 (110003 um2 against the array_area row of 120000 um2) with 34 single-unit and 6 eight-unit islands a row pair.
-It holds 1013 devices and 347 dummies. With the slices and the bias, dac10 comes to 1574 transistors against the
-cap of 2500. The summed gate area of the current sources is 49810 um2.
+It holds 1013 devices and 347 dummies. With the slices, the bias and the vcas filter's capacitor, dac10 comes to
+1646 transistors against the cap of 2500. The summed gate area of the current sources is 49810 um2.
 
 .. list-table:: Slices (switch and driver L = 0.15 um, cascode L = 0.25 um, fingers of 7 um)
    :header-rows: 1
@@ -217,12 +217,20 @@ The reference branch is a cascoded diode. iref enters a cascode of one 7 um fing
 holds the drains of the reference group. The group's gates sit on the iref node, which feeds the array's gate
 line through the filter resistor. The cascode bias branch mirrors 16 cells of 56 um / 1 um on the gate line
 (about 19 to 21 uA) into a pfet diode and mirror of 14 um / 1 um, which feed an nfet diode of 1 um / 0.25 um.
-That diode sets vcas between 0.826 V and 0.935 V. The units' drains then sit at 0.14 V to 0.21 V for the large
-sources, and up to 0.33 V for the smallest, which share one cascode finger.
+That diode sets vcas between 0.826 V and 0.935 V. The reference cascode sits on that vcas. The source cascodes
+sit on a filtered copy of it, through a sky130_fd_pr__res_high_po_0p35 of 837 squares (L = 292.95 um,
+292.4 kohm at 27 C) onto a MOS capacitor of 72 fingers of 7 um / 8 um (29 pF to 30 pF). The corner is
+15.9 kHz to 21.2 kHz. Without that filter the diode's flicker noise reaches the output through the drain nodes
+and the units' gate-drain capacitance onto the shared gate line (*Design review*, S1). The filter takes the
+shortest time constant of 10, 15, 20 and 30 us at which some capacitor keeps the cascode bias within 0.7 of
+the stack's share of the noise budget at every point, and the fewest fingers at that time constant. The
+reference cascode stays on the unfiltered vcas, because on the filtered line the gate line overshot at
+power-up in the review's decks. The units' drains sit at 0.14 V to 0.21 V for the large sources, and up to
+0.33 V for the smallest, which share one cascode finger.
 
-The gate-line filter is a sky130_fd_pr__res_high_po_0p35 of 111 squares (L = 38.85 um, 39.6 kohm at 27 C)
-on the array's own gate capacitance of 208 pF or more. No MOS capacitor is needed. The corner is 20.6 kHz at
-most, and the time constant is 9.8 us at most, which the datasheet will give as the start-up.
+The gate-line filter is a sky130_fd_pr__res_high_po_0p35 of 91 squares (L = 31.85 um, 32.7 kohm at 27 C)
+on the array's own gate capacitance of 212 pF or more. No MOS capacitor is needed on the gate line. The corner
+is 24.6 kHz at most, and the time constant is 8.2 us at most.
 
 .. list-table:: Noise at 1 MHz, full-scale code, at the worst point ff 27 C (pA/rtHz)
    :header-rows: 1
@@ -232,26 +240,34 @@ most, and the time constant is 9.8 us at most, which the datasheet will give as 
      - predicted
    * - current-source array
      - 28
-     - 23.1
+     - 21.7
    * - gate line (filter resistor, reference diode)
      - 15
      - 11.5
-   * - cascodes, switches
+   * - cascodes, switches and the cascode bias
      - 5
-     - 1.5
+     - 6.4
    * - reference current through the filter
      - 10
-     - 3.2
+     - 3.6
    * - total
      - 34
-     - 26.1
+     - 25.6
 
+The total lies between 24.7 and 25.6 pA/rtHz at the nine points, against the noise row of 40. The stack row
+holds the cascodes (5.5), the switches (0.4) and the cascode bias through the vcas filter (3.2). It is over its
+share of 5 at seven of the nine points, because the cascodes' noise reaches the gate line through the drain
+nodes as well (*Design review*, S4). The total meets the row, so that is printed and does not stop the sizing.
 The reference row assumes the shot noise (2qI) of the 10 uA reference. The benches' reference source is
-noiseless, so the noise row sees about 25.9 pA/rtHz at that point.
+noiseless, so the noise row sees about 25.3 pA/rtHz at that point.
 
 The conventional 10-bit binary design, sized for sigma_u/I_u = 0.737 % of equation (2) at its worst point
 (ff -40 C), needs a unit of W = 7 um and L = 10.86 um at 0.98 uA. Its current sources hold 77741 um2 of gate,
-1.56 times the 49810 um2 of dac10. The stretch row area_ratio will carry that figure once a bench prints it.
+1.56 times the 49810 um2 of dac10. That figure is too high. The mismatch tables hold W = 7, 28 and 56 um only,
+so the conventional unit is searched in the widest bin, while a conventional design needs no width-bin
+tracking. In the design review's Monte Carlo a unit of W = 1 um, L = 16 um met equation (2) with 16368 um2 of
+gate, a ratio of about 0.33 (*Design review*, S3). The stretch row area_ratio stays open until narrow widths
+are tabulated.
 
 How the sizes are chosen
 ------------------------
@@ -324,20 +340,22 @@ the tests printed on the tree of the commit that adds this note, whose design is
        group fed 10 uA with its drain held by a loop
      - 0.99682 mA against 0.9977 mA predicted
      - 1 %
-   * - noise at 1 MHz, tt 27 C
-     - .noise of the schematic sources, reference group and filter resistor, drains held at the nominal
-       unit drain
-     - total 26.506 pA/rtHz against 26.613 predicted, array and gate line within 0.5 % (first-cut sources
-       within 0.7 %)
-     - 5 %
+   * - noise at 1 MHz, tt 27 C and ff -40 C
+     - .noise of I(outp) - I(outn) of the whole analog path from design/dac10/sizes.json: every source with
+       its cascode and switch pair, the reference and bias branches, the gate-line filter and the vcas filter,
+       outputs held at vdd - 0.125 V
+     - total 25.19 against 25.12 predicted at tt 27 C, and 25.22 against 25.14 at ff -40 C. Array, gate line
+       and stack within 2 %. With the vcas filter taken out of the test's netlist, 170.4 at tt 27 C.
+     - 15 % on the total, 30 % on each contributor
    * - headroom at ss 125 C
      - operating point of the slice of the largest source with the reference and bias branches
      - every device within 2.8 mV (first-cut sources within 9.4 mV)
      - 20 mV
 
 Each test also shows that a prediction twice or half as large, or of the wrong sense, falls outside its band.
-The noise and headroom checks run on the committed design, whose stack and filter are sized again from
-design/dac10/sizes.json and must come out the same, and on the first-cut sources. R1 to R4 of the design review
+The noise and headroom checks run on the committed design, whose stack and filters are sized again from
+design/dac10/sizes.json and must come out the same within one square and one capacitor finger, because the file
+holds figures to four digits. The headroom check also runs on the first-cut sources. R1 to R4 of the design review
 are covered in ``tests/test_size.py`` (*Design review*).
 
 Limits
@@ -349,5 +367,10 @@ Limits
   stack's drains moves by 0.5 % at most, and the ratios used in the rounding are not read again.
 - The mismatch tables hold VDS = 0.5 V only, and the spread of a cell is read there.
 - The noise of a stack device above vss is read at VSB = 0 at the same current, because the body tables carry
-  no noise. ngspice 45 refuses .noise with KLU, so the noise test switches to the sparse solver for .noise.
+  no noise. ngspice 45 refuses .noise with KLU, so the noise test switches to the sparse solver for .noise, and
+  the noise bench will need the same.
+- The noise model takes junction capacitance at zero bias and the units' intrinsic gate-drain capacitance from a
+  weak-inversion estimate. The power-up transient and the settling with the vcas filter have not been simulated.
+- The cells drawn so far pin the cascode gate as vcas. The slice and bias schematics of ``witradix build`` must
+  give the source cascodes the filtered line and keep the reference cascode on vcas.
 - Settling is not part of the sizing. The drivers follow a fanout rule on the tables' gate capacitance.

@@ -361,3 +361,11 @@ def test_sizes_without_a_key_or_with_wrong_units_fail(tmp_path, change, words):
     (tmp_path / "sizes.json").write_text(json.dumps(data))
     with pytest.raises(SizingError, match=words):
         read_sizes(tmp_path / "sizes.json")
+
+
+@pytest.mark.xfail(strict=True, reason="review S3: the mismatch tables hold W = 7, 28 and 56 um only, so the "
+                                       "conventional unit is searched in the widest bin and comes out larger")
+def test_conventional_unit_no_larger_than_a_narrow_unit(spec, tables):
+    """A W = 1 um, L = 16 um unit met equation (2) at every corner in the review's 400-sample Monte Carlo, with
+    1023 x 16 um2 = 16368 um2 of gate."""
+    assert sources.conventional(spec, tables).gate_area <= 1023 * 1.0 * 16.0

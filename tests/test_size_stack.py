@@ -9,7 +9,9 @@ import pytest
 
 from witradix.lut import spice
 from witradix.lut.kit import Kit
-from witradix.size.design import Array, Fet, SizingError, Source, Tables, Unit, read_sizes
+from witradix.size import noise as noise_stage
+from witradix.size import stack as stack_stage
+from witradix.size.design import Array, Fet, Filter, SizingError, Source, Tables, Unit, VcasFilter, read_sizes
 from witradix.size.spec import read
 from witradix.size.stack import Margin, check, least, size_stack
 
@@ -124,6 +126,72 @@ def test_summary_lines_name_each_slice_and_the_least(stack):
     for kind in stack.slices:
         assert any(line.startswith(f"stack {kind.name}, sources ") for line in lines)
     assert lines[-1].startswith("stack least margin") and stack.least.point in lines[-1]
+
+
+# VCAS FILTER
+
+@pytest.fixture(scope="module")
+def rule(spec, tables, stack):
+    return stack_stage.VcasRule(spec, tables, first_cut(spec), stack, stack.vcas_filter.time)
+
+
+def test_vcas_filter_is_the_least_capacitor_within_the_time_constant(spec, stack, rule):
+    chosen = stack.vcas_filter
+    fingers, squares = chosen.capacitor.fingers, chosen.resistor.squares
+    assert chosen.capacitor.length == noise_stage.CAP_LENGTH and chosen.capacitor.width == fingers * 7.0
+    assert squares == rule.squares(fingers)
+    assert rule.fits(squares, fingers) and not rule.fits(squares + 1, fingers)
+    for point in spec.points:
+        figures = chosen.points[point.name]
+        assert figures["time_constant_s"] <= chosen.time
+        assert figures["bias_A"] <= stack_stage.BIAS_SHARE * spec.noise_budget["stack"]
+    assert not rule.enough(fingers - 1)
+
+
+def test_vcas_filter_takes_the_shortest_time_constant_that_can_meet_the_share(spec, tables, stack):
+    """The first cut's bias branch is noisier than dac10's, so its filter needs more than the shortest time
+    constant; the one before the chosen one cannot meet the share with any capacitor."""
+    times = stack_stage.VCAS_TIMES
+    chosen = times.index(stack.vcas_filter.time)
+    assert chosen > 0
+    shorter = stack_stage.VcasRule(spec, tables, first_cut(spec), stack, times[chosen - 1])
+    assert not shorter.enough(noise_stage.MOST_FINGERS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vcas_summary_names_the_largest_bias_in_either_order(order):
+    figures = [("tt 27 C", 2e-12), ("ff -40 C", 3e-12)][::order]
+    chosen = VcasFilter(Filter("sky130_fd_pr__res_high_po_0p35", 0.35, 100.0, 285.7, 1e5),
+                        Fet("nfet_01v8", 70.0, 8.0, 10), 1e-5,
+                        {name: {"capacitance_f": 4e-12, "corner_hz": 4e5, "bias_A": bias} for name, bias in figures})
+    assert "largest 3.00 pA/rtHz at ff -40 C" in stack_stage._vcas_lines(chosen)[1]
+
+
+def test_vcas_capacitor_counts_as_transistors_and_shows(stack):
+    fingers = stack.vcas_filter.capacitor.fingers
+    bare = dataclasses.replace(stack, vcas_filter=None)
+    assert stack.transistors() == bare.transistors() + fingers
+    data = stack.to_json()["vcas_filter"]
+    assert data["capacitor"]["fingers"] == fingers
+    assert data["resistor"]["squares"] == stack.vcas_filter.resistor.squares
+    assert set(data["points"]) == set(stack.vcas)
+    lines = [line for line in stack.lines() if line.startswith("stack vcas filter")]
+    assert len(lines) == 2 and f"{fingers} x 7 um / 8 um" in lines[0] and "reference cascode stays" in lines[0]
+
+
+def test_first_cut_noise_budget_passes(spec, tables, stack):
+    lines = []
+    noise = noise_stage.budget(spec, tables, first_cut(spec), stack, log=lines.append)
+    assert noise.worst[1] <= spec.limits.noise
+    for point, parts in noise.parts.items():
+        assert parts["bias"] == pytest.approx(stack.vcas_filter.points[point]["bias_A"], rel=1e-6)
+
+
+def test_a_bias_share_that_no_capacitor_meets_fails(spec, tables, stack, monkeypatch):
+    monkeypatch.setattr(stack_stage, "BIAS_SHARE", 0.2)
+    with pytest.raises(SizingError, match=r"cascode bias stays at .+ at \w+ -?\d+ C with a vcas capacitor of 400 "
+                                          r"fingers and a time constant of 30 us"):
+        stack_stage.size_vcas_filter(spec, tables, first_cut(spec), stack)
 
 
 # MARGIN
@@ -340,6 +408,8 @@ def committed(spec, tables, tmp_path_factory):
     sizes = read_sizes(SIZES)
     stack = size_stack(spec, tables, sizes.array)
     assert stack.slices == sizes.slices
+    # the file's figures are rounded to four digits, which may move the least capacitor by one finger
+    assert abs(stack.vcas_filter.capacitor.fingers - sizes.vcas_filter.capacitor.fingers) <= 1
     text, places, vectors = slice_deck(spec, tables, Kit(spec.kit), stack, sizes.array)
     folder = tmp_path_factory.mktemp("committed_slice")
     spice.run(folder, text, 1, "slice")

@@ -77,19 +77,25 @@ def geometries(axes, body=False):
     return {instance(w, l): (w, l) for w in range(len(widths)) for l in range(len(lengths))}
 
 
-def sweep(kit, device, corner, temp, axes, skip=()):
-    """Every width and length on one gate and one drain: dc sweeps of VGS at each VDS, then .noise."""
-    polarity = device.polarity
+def _devices(device, widths, lengths, bulk, skip, lines):
+    """One instance a geometry on the shared gate and drain, appended to lines; returns their names."""
     instances = []
-    lines = _head(f"lut sweep {device.name} {corner} {temp:g} C", kit, corner, temp)
-    lines += ["vg g 0 dc 0 ac 1", "vd d 0 dc 0", "hout out 0 vd 1"]
-    for width_index, width in enumerate(axes.widths):
-        for length_index, length in enumerate(axes.lengths):
+    for width_index, width in enumerate(widths):
+        for length_index, length in enumerate(lengths):
             name = instance(width_index, length_index)
             if name in skip:
                 continue
             instances.append(name)
-            lines.append(f"{name} d g 0 0 {device.subckt} w={width:g} l={length:g}")
+            lines.append(f"{name} d g 0 {bulk} {device.subckt} w={width:g} l={length:g}")
+    return instances
+
+
+def sweep(kit, device, corner, temp, axes, skip=()):
+    """Every width and length on one gate and one drain: dc sweeps of VGS at each VDS, then .noise."""
+    polarity = device.polarity
+    lines = _head(f"lut sweep {device.name} {corner} {temp:g} C", kit, corner, temp)
+    lines += ["vg g 0 dc 0 ac 1", "vd d 0 dc 0", "hout out 0 vd 1"]
+    instances = _devices(device, axes.widths, axes.lengths, "0", skip, lines)
     vectors = [probe(device, name, quantity) for name in instances for quantity in QUANTITIES]
     noises = [f"onoise.m.{name}.{device.instance}" for name in instances]
     start, stop, step = axes.vgs
@@ -120,16 +126,9 @@ def sweep(kit, device, corner, temp, axes, skip=()):
 def body(kit, device, corner, temp, axes, skip=()):
     """The body geometries with their bulk on a source of its own: dc sweeps of VGS at each VSB and VDS."""
     polarity = device.polarity
-    instances = []
     lines = _head(f"lut body {device.name} {corner} {temp:g} C", kit, corner, temp)
     lines += ["vg g 0 dc 0", "vd d 0 dc 0", "vb b 0 dc 0"]
-    for width_index, width in enumerate(axes.body_widths):
-        for length_index, length in enumerate(axes.body_lengths):
-            name = instance(width_index, length_index)
-            if name in skip:
-                continue
-            instances.append(name)
-            lines.append(f"{name} d g 0 b {device.subckt} w={width:g} l={length:g}")
+    instances = _devices(device, axes.body_widths, axes.body_lengths, "b", skip, lines)
     vectors = [probe(device, name, quantity) for name in instances for quantity in QUANTITIES]
     start, stop, step = axes.vgs
 

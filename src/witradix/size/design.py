@@ -103,6 +103,41 @@ class Fet:
     fingers: int = 1
 
 
+@dataclass(frozen=True)
+class Filter:
+    """A resistor of the kit's high-resistance poly."""
+    device: str              # the kit's fixed-width subcircuit
+    width: float             # um
+    length: float            # um
+    squares: float           # drawn, length over width
+    ohms: float              # at the kit's nominal sheet resistance and 27 C
+
+
+@dataclass
+class Bias:
+    """Cascode bias branch: mirror devices on the gate line feed a pfet mirror, which feeds the vcas diode."""
+    mirror: Fet              # one device of the array's type, gate on vg
+    mirror_count: int
+    pmos_diode: Fet
+    pmos_mirror: Fet
+    diode: Fet               # gate and drain on vcas, source on vss
+    current: dict = field(default_factory=dict)     # point name -> A through the vcas diode
+    pfet_gate: dict = field(default_factory=dict)   # point name -> V of the pfet pair's gates
+
+    def devices(self):
+        return {"mirror": self.mirror, "pmos_diode": self.pmos_diode, "pmos_mirror": self.pmos_mirror,
+                "diode": self.diode}
+
+
+@dataclass
+class VcasFilter:
+    """Series resistor from the vcas diode and MOS capacitor on the source cascodes' gates (vcasf)."""
+    resistor: Filter
+    capacitor: Fet           # gate on vcasf, drain, source and bulk on vss
+    time: float              # s, the longest time constant the rule allowed
+    points: dict = field(default_factory=dict)      # point name -> figures of the sizing rule
+
+
 @dataclass
 class SliceType:
     """Cascode, switch pair and driver that several sources of similar current share."""
@@ -121,13 +156,21 @@ SIZES_FORMAT = "witradix-sizes-1"
 
 @dataclass
 class Committed:
-    """A sizes file read back: the array and what the stack wrote of its slices and nodes."""
+    """A sizes file read back: the array and the stack as the sizing wrote them. It carries what the noise
+    budget reads of a stack, so it can stand in for one."""
     path: str
     data: dict
     array: Array
     slices: list
     nodes: dict              # point name -> {source index -> {"drain": V, "tail": V}}
     vcas: dict               # point name -> V
+    gate: dict               # point name -> V of vg and iref
+    reference_drain: dict    # point name -> V
+    reference_cascode: Fet
+    bias: Bias
+    vcas_filter: VcasFilter
+    gate_filter: Filter
+    gate_capacitor: Fet | None
 
 
 def read_sizes(path):
@@ -144,6 +187,9 @@ def read_sizes(path):
     def fet(item):
         return Fet(item["device"], item["width_um"], item["length_um"], item["fingers"])
 
+    def resistor(item):
+        return Filter(item["device"], item["width_um"], item["length_um"], item["squares"], item["ohms"])
+
     try:
         unit = data["unit"]
         sources = [Source(item["index"], item["m"], item["cells"], dict(item["current_A"]))
@@ -156,7 +202,18 @@ def read_sizes(path):
                             fet(kind["driver_n"]), fet(kind["driver_p"])) for kind in stack["slices"]]
         nodes = {point: {int(index): node for index, node in figures.items()}
                  for point, figures in stack["nodes_V"].items()}
-        vcas = dict(stack["vcas_V"])
+        written = stack["bias"]
+        bias = Bias(fet(written["mirror"]), written["mirror_count"], fet(written["pmos_diode"]),
+                    fet(written["pmos_mirror"]), fet(written["diode"]), dict(written["current_A"]),
+                    dict(written["pfet_gate_V"]))
+        filtered = stack["vcas_filter"]
+        vcas_filter = VcasFilter(resistor(filtered["resistor"]), fet(filtered["capacitor"]),
+                                 filtered["time_constant_s"], dict(filtered["points"]))
+        noise = data["noise"]
+        gate_capacitor = None if noise["capacitor"] is None else fet(noise["capacitor"])
+        committed = Committed(str(path), data, array, slices, nodes, dict(stack["vcas_V"]), dict(stack["gate_V"]),
+                              dict(stack["reference_drain_V"]), fet(stack["reference_cascode"]), bias, vcas_filter,
+                              resistor(noise["filter"]), gate_capacitor)
     except KeyError as error:
         raise SizingError(f"{path}: no key {error.args[0]}") from None
     except (TypeError, ValueError, AttributeError) as error:
@@ -165,4 +222,4 @@ def read_sizes(path):
         if source.units != next(item["units"] for item in data["sources"] if item["index"] == source.index):
             raise SizingError(f"{path}: source {source.index} holds {source.cells} cells of {source.m} units, "
                               "not its units")
-    return Committed(str(path), data, array, slices, nodes, vcas)
+    return committed

@@ -7,7 +7,7 @@ import numpy as np
 
 from witradix.lut.kit import Kit, KitError
 from witradix.lut.table import LutError
-from witradix.size.design import Fet, SizingError, rounded
+from witradix.size.design import Fet, Filter, SizingError, rounded
 
 BOLTZMANN = 1.380649e-23     # J/K
 ELECTRON = 1.602176634e-19   # C
@@ -159,14 +159,15 @@ class Overlap:
             self._cards[name] = (device, cards)
         return self._cards[name]
 
-    def per_um(self, name, process, width, length):
-        """Overlap capacitance of both gate edges in F per um of width."""
+    def edges(self, name, process, width, length):
+        """Overlap capacitance of the source edge and of the drain edge, each in F per um of width."""
         device, cards = self._figures(name)
         try:
             number = device.bin(width, length).number
         except KitError as error:
             raise SizingError(f"noise: {error}") from None
-        return sum(value * self._thinning(oxide, process) for value, oxide in cards[number]) * 1e-6
+        source, drain = (value * self._thinning(oxide, process) * 1e-6 for value, oxide in cards[number])
+        return source, drain
 
     def _thinning(self, oxide, process):
         """Nominal over corner oxide thickness, which scales cgso and cgdo in the kit's cards."""
@@ -181,15 +182,6 @@ class Overlap:
 
 
 # RECORDS
-
-@dataclass(frozen=True)
-class Filter:
-    device: str              # the kit's fixed-width subcircuit
-    width: float             # um
-    length: float            # um
-    squares: float           # drawn, length over width
-    ohms: float              # at the kit's nominal sheet resistance and 27 C
-
 
 def worst(rows):
     """Point name and total of the row with the largest total; the first of equal ones."""
@@ -212,6 +204,7 @@ class Noise:
     corner_frequency: float  # Hz, highest over the points
     time_constant: float     # s, longest over the points
     rows: dict               # point name -> contributor -> A/rtHz
+    parts: dict              # point name -> part of the stack row -> A/rtHz
     worst: tuple             # (point name, total in A/rtHz)
     budget: dict             # contributor -> A/rtHz
     limit: float             # A/rtHz
@@ -235,6 +228,8 @@ class Noise:
             "budget": {name: rounded(value) for name, value in self.budget.items()},
             "limit": rounded(self.limit),
             "rows": {point: {name: rounded(value) for name, value in row.items()} for point, row in self.rows.items()},
+            "stack_parts": {point: {name: rounded(value) for name, value in row.items()}
+                            for point, row in self.parts.items()},
             "worst": {"point": self.worst[0], "total": rounded(self.worst[1])},
             "points": {point: {name: rounded(value) for name, value in figures.items()}
                        for point, figures in self.points.items()},
@@ -243,6 +238,7 @@ class Noise:
     def lines(self):
         name, _ = self.worst
         row = self.rows[name]
+        parts = self.parts[name]
         total = math.sqrt(sum(value ** 2 for value in self.budget.values()))
         lines = [f"noise at {FREQUENCY / 1e6:g} MHz, full-scale code, worst point {name} (pA/rtHz)",
                  f"{'contributor':<12} {'budget':>8} {'predicted':>10}"]
@@ -250,145 +246,247 @@ class Noise:
             lines.append(f"{contributor:<12} {self.budget[contributor] * 1e12:8.1f} {row[contributor] * 1e12:10.1f}")
         lines.append(f"{'total':<12} {total * 1e12:8.1f} {row['total'] * 1e12:10.1f}")
         lines.append(f"{'limit':<12} {self.limit * 1e12:8.1f}")
+        lines.append(f"stack row: cascodes {parts['cascodes'] * 1e12:.1f}, switches {parts['switches'] * 1e12:.1f}, "
+                     f"cascode bias {parts['bias'] * 1e12:.1f} (mirror, pfet pair, vcas diode, vcas filter resistor)")
         lines.append("reference: 2qI of the reference current; the benches' reference source is noiseless")
         return lines
 
 
 # SMALL SIGNAL
 
+OMEGA = 2 * math.pi * FREQUENCY
+BODY_STEP = 0.01             # V either side of VSB for the slope of VTH
+GROUPS = ("array", "gate_line", "cascodes", "switches", "bias", "reference")
+STACK_PARTS = ("cascodes", "switches", "bias")
+
+
 @dataclass
 class _Device:
     gm: float                # S
+    gmb: float               # S, zero for a device whose source is on vss
     gds: float               # S
-    cgg: float               # F
+    cgs: float               # F, gate to source and bulk, overlap included
+    cgd: float               # F, gate to drain, overlap included
     power: float             # A2/Hz of drain current noise
     current: float           # A
     vgs: float
 
+    @property
+    def cgg(self):
+        return self.cgs + self.cgd
 
-def _lookup(table, point, width, length, vds, what, overlap, fingers=1, vsb=None, **bias):
-    """One operating point of fingers parallel devices of total width width; extensive figures are summed and
-    cgg carries the overlap."""
+
+def _lookup(table, point, fet, vds, what, overlap, count=1, vsb=None, **bias):
+    """Operating point of count parallel copies of fet, each of its fingers in parallel; extensive figures are
+    summed.
+
+    The tables hold cggb alone. The overlap comes from the kit's cards, and the intrinsic gate-drain part is
+    taken as cgg times gds/gm, because below threshold the gate charge follows the drain through DIBL as the
+    current does. For the unit at tt 27 C that gives 2.22 fF from gate to drain, against 2.19 fF in an ac
+    analysis, where the overlap alone gives 1.71 fF.
+    """
+    fingers = fet.fingers * count
+    width = fet.width / fet.fingers
     if "current" in bias:
         bias["current"] = bias["current"] / fingers
     try:
-        op = table.op(point.process, point.temp, width / fingers, length, vds, **bias)
+        op = table.op(point.process, point.temp, width, fet.length, vds, **bias)
         noise = op.noise
+        slope = 0.0
         if vsb is not None:
             # The body tables hold no noise, so a device above vss takes its noise from the same device at the
             # same current with its source on vss.
-            op = table.op(point.process, point.temp, width / fingers, length, vds, vsb=vsb, **bias)
+            op = table.op(point.process, point.temp, width, fet.length, vds, vsb=vsb, **bias)
+            low, high = max(vsb - BODY_STEP, 0.0), vsb + BODY_STEP
+            vth = [table.op(point.process, point.temp, width, fet.length, vds, vgs=op.vgs, vsb=value).vth
+                   for value in (low, high)]
+            slope = (vth[1] - vth[0]) / (high - low)
+        source_edge, drain_edge = overlap.edges(table.device, point.process, width, fet.length)
     except LutError as error:
         raise SizingError(f"noise: {what} at {point.name}: {error}") from None
-    figures = (op.gm, op.gds, op.cgg, noise, op.id)
-    if not all(math.isfinite(value) for value in figures) or noise <= 0 or op.gm <= 0:
-        raise SizingError(f"noise: {what} at {point.name}: the tables give no usable gm, gds, cgg or noise")
-    cgg = fingers * op.cgg + width * overlap.per_um(table.device, point.process, width / fingers, length)
-    return _Device(fingers * op.gm, fingers * op.gds, cgg, fingers * noise ** 2, fingers * op.id, op.vgs)
+    figures = (op.gm, op.gds, op.cgg, noise, op.id, slope)
+    if not all(math.isfinite(value) for value in figures) or noise <= 0 or op.gm <= 0 or slope < 0:
+        raise SizingError(f"noise: {what} at {point.name}: the tables give no usable gm, gds, cgg, body slope "
+                          "or noise")
+    intrinsic_drain = op.cgg * op.gds / op.gm
+    return _Device(fingers * op.gm, fingers * op.gm * slope, fingers * op.gds,
+                   fingers * (op.cgg - intrinsic_drain + source_edge * width),
+                   fingers * (intrinsic_drain + drain_edge * width), fingers * noise ** 2, fingers * op.id, op.vgs)
 
 
-def _transfers(source, cascode, switch, drain_capacitance, tail_capacitance):
-    """Output current per unit of noise current of the source devices, the cascode and the switch.
-
-    Nodes are the unit drain d and the tail t; the switch drain sits at an ideal source, the gates are quiet.
-    gmb is not in the tables and is left out, which slightly understates the cascode's degeneration.
+class AnalogPath:
+    """Small-signal analog path at one point, at FREQUENCY and full-scale code: the gate line, the reference and
+    bias branches, and the drain and tail of every source. A node named None is an AC ground (vss, vdd, a held
+    output or a switch gate). The filters are given at each solve, so that they can be sized on one path.
     """
-    omega = 2 * math.pi * FREQUENCY
-    drain = source.gds + 1j * omega * drain_capacitance
-    cascode_out = cascode.gm + cascode.gds
-    switch_in = switch.gm + switch.gds
-    matrix = np.array([[cascode_out + drain, -cascode.gds],
-                       [cascode_out, -(switch_in + cascode.gds + 1j * omega * tail_capacitance)]], dtype=complex)
-    # columns: source current drawn from d, cascode current from t to d, switch current from out to t
-    excitations = np.array([[-1, 1, 0], [0, 1, -1]], dtype=complex)
-    voltages = np.linalg.solve(matrix, excitations)
-    outputs = -switch_in * voltages[1] + np.array([0, 0, 1])
-    return complex(outputs[0]), complex(outputs[1]), complex(outputs[2])
+
+    def __init__(self, point, temp_k, corner):
+        self.point = point
+        self.temp_k = temp_k
+        self.corner = corner             # resistor corner figures for ResistorModel.ohms
+        self.index = {}
+        self.stamps = []                 # (row, column, S)
+        self.sources = []                # (group, {row: sign}, A2/Hz, gain straight to the output)
+        self.output = {}                 # row -> A/V of output current
+        self.gate_voltage = 0.0
+        self.line_capacitance = 0.0      # F, every gate on vg
+        self.cascode_capacitance = 0.0   # F, every source cascode's gate
+        self.gm_total = 0.0              # S, the sources' gm summed
+        self.reference_capacitance = 0.0
+        self._matrix = None
+
+    def _node(self, name):
+        if name is None:
+            return None
+        return self.index.setdefault(name, len(self.index))
+
+    def admittance(self, a, b, value, stamps=None):
+        stamps = self.stamps if stamps is None else stamps
+        a, b = self._node(a), self._node(b)
+        if a == b:
+            return
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if row is not None and column is not None:
+                stamps.append((row, column, sign * value))
+
+    def capacitor(self, a, b, farads):
+        self.admittance(a, b, 1j * OMEGA * farads)
+
+    def transistor(self, group, drain, gate, source, device, output=False):
+        """output: the drain is the held output, whose current is the one measured."""
+        rows = [self._node(name) for name in (drain, gate, source)]
+        d, g, s = rows
+        # channel current from drain to source
+        terms = [(g, device.gm), (d, device.gds), (s, -(device.gm + device.gmb + device.gds))]
+        for row, sign in ((d, 1), (s, -1)):
+            if row is not None:
+                self.stamps += [(row, column, sign * value) for column, value in terms if column is not None]
+        if output:
+            for column, value in terms:
+                if column is not None:
+                    self.output[column] = self.output.get(column, 0.0) + value
+        self.capacitor(gate, source, device.cgs)
+        self.capacitor(gate, drain, device.cgd)
+        injection = {row: sign for row, sign in ((d, -1), (s, 1)) if row is not None}
+        self.sources.append((group, injection, device.power, 1.0 if output else 0.0))
+
+    def noise(self, gate_ohms, gate_capacitance, vcas_ohms, vcas_capacitance, shot=0.0):
+        """Output noise power (A2/Hz) of every group with the gate-line filter (gate_ohms None leaves vg on its
+        own capacitance), the vcas filter and a reference current noise of shot (A2/Hz)."""
+        if self._matrix is None or self._matrix.shape[0] != len(self.index):
+            self._matrix = self._assemble(self.stamps)
+        stamps = []
+        sources = list(self.sources)
+        thermal = 4 * BOLTZMANN * self.temp_k
+        for group, a, b, ohms in (("gate_line", "iref", "vg", gate_ohms), ("bias", "vcas", "vcasf", vcas_ohms)):
+            if ohms is not None:
+                self.admittance(a, b, 1 / ohms, stamps)
+                sources.append((group, {self._node(a): 1, self._node(b): -1}, thermal / ohms, 0.0))
+        self.admittance("vg", None, 1j * OMEGA * gate_capacitance, stamps)
+        self.admittance("vcasf", None, 1j * OMEGA * vcas_capacitance, stamps)
+        sources.append(("reference", {self._node("iref"): 1}, shot, 0.0))
+        matrix = self._matrix + self._assemble(stamps)
+
+        weights = np.zeros(len(self.index), dtype=complex)
+        for column, value in self.output.items():
+            weights[column] = value
+        try:
+            # one solve of the transposed matrix gives the output's gain from a current at every node
+            gains = np.linalg.solve(matrix.T, weights)
+        except np.linalg.LinAlgError:
+            raise SizingError(f"noise: the analog path at {self.point.name} has a singular admittance matrix") \
+                from None
+        powers = dict.fromkeys(GROUPS, 0.0)
+        for group, injection, power, direct in sources:
+            gain = direct + sum(sign * gains[row] for row, sign in injection.items())
+            powers[group] += abs(gain) ** 2 * power
+        return powers
+
+    def _assemble(self, stamps):
+        size = len(self.index)
+        matrix = np.zeros((size, size), dtype=complex)
+        for row, column, value in stamps:
+            matrix[row, column] += value
+        return matrix
 
 
-@dataclass
-class _Point:
-    point: object
-    gate_voltage: float      # V, the gate line and the iref node
-    coherent_gm: float       # S, |sum of gm times transfer| over the sources
-    gm_total: float          # S, plain sum of the sources' gm
-    array_power: float       # A2/Hz at the output
-    stack_power: float       # A2/Hz at the output
-    line_capacitance: float  # F, cgg of every source device on the gate line
-    reference: _Device       # the diode group
-    temp_k: float
-    corner: tuple            # resistor corner figures for ResistorModel.ohms
-
-    def gate(self, ohms, capacitance):
-        """Output noise of the gate line (resistor and diode group) and of a 2qI reference current."""
-        omega = 2 * math.pi * FREQUENCY
-        iref_node = self.reference.gm + 1j * omega * self.reference.cgg
-        conductance = 1 / ohms
-        determinant = (iref_node + conductance) * (conductance + 1j * omega * capacitance) - conductance ** 2
-        resistor = abs(iref_node / determinant) ** 2 * 4 * BOLTZMANN * self.temp_k / ohms
-        diode = abs(conductance / determinant) ** 2 * self.reference.power
-        line = self.coherent_gm * math.sqrt(resistor + diode)
-        return line, self.coherent_gm * abs(conductance / determinant)
-
-
-def _bias(spec, tables, array, stack, point, context, held=False):
-    """Small-signal figures of one point. held puts every source drain on an ideal source at array.unit_drain
-    with no cascode, as in the second simulation."""
+def analog_path(spec, tables, array, stack, point, context):
+    """The analog path of the array and stack at point, every device read from the tables."""
     unit = array.unit
-    lut = tables.source
-    vout = point.vdd - spec.dc_drop
-    corner = context.corners[point.name]
+    source_table, stack_table, driver = tables.source, tables.stack, tables.driver
     overlap = context.overlap
+    name = point.name
+    gate, vcas = stack.gate[name], stack.vcas[name]
+    reference_drain, pfet_gate = stack.reference_drain[name], stack.bias.pfet_gate[name]
+    vout = point.vdd - spec.dc_drop
+    junction = context.corners[name]["junction"]
+    path = AnalogPath(point, point.temp + 273.15, context.corners[name]["resistor"])
+    path.gate_voltage = gate
 
-    unit_op = _lookup(lut, point, unit.width, unit.length, array.unit_drain, "the single unit", overlap,
-                      current=array.unit_currents[point.name])
-    gate_voltage = unit_op.vgs
-    parts = [_lookup(lut, point, m * unit.width, unit.length, array.unit_drain, f"the reference device of {m} units",
-                     overlap, vgs=gate_voltage) for m in array.reference]
-    counts = list(array.reference.values())
-    reference = _Device(sum(n * d.gm for n, d in zip(counts, parts)), sum(n * d.gds for n, d in zip(counts, parts)),
-                        sum(n * d.cgg for n, d in zip(counts, parts)), sum(n * d.power for n, d in zip(counts, parts)),
-                        sum(n * d.current for n, d in zip(counts, parts)), gate_voltage)
-    if abs(reference.current / spec.reference_current - 1) > REFERENCE_SPREAD:
-        raise SizingError(f"noise: the reference group carries {reference.current * 1e6:.3g} uA at {point.name} "
-                          f"with the unit current given there, not {spec.reference_current * 1e6:.3g} uA")
+    # REFERENCE BRANCH
+    group = [_lookup(source_table, point, Fet(spec.device, m * unit.width, unit.length), reference_drain,
+                     f"the reference devices of {m} units", overlap, count=count, vgs=gate)
+             for m, count in sorted(array.reference.items())]
+    carried = sum(device.current for device in group)
+    if abs(carried / spec.reference_current - 1) > REFERENCE_SPREAD:
+        raise SizingError(f"noise: the reference group carries {carried * 1e6:.3g} uA at {name} on the gate that "
+                          f"the stack solved, not {spec.reference_current * 1e6:.3g} uA")
+    for device in group:
+        path.transistor("gate_line", "rd", "iref", None, device)
+        path.reference_capacitance += device.cgg
+    cascode = _lookup(stack_table, point, stack.reference_cascode, gate - reference_drain, "the reference cascode",
+                      overlap, vsb=reference_drain, current=spec.reference_current)
+    path.transistor("cascodes", "iref", "vcas", "rd", cascode)
 
-    slices = {} if held else {index: kind for kind in stack.slices for index in kind.sources}
-    coherent = 0j
-    gm_total = array_power = stack_power = line_capacitance = 0.0
+    # BIAS BRANCH
+    bias = stack.bias
+    mirror = _lookup(source_table, point, bias.mirror, pfet_gate, "the bias mirror", overlap,
+                     count=bias.mirror_count, vgs=gate)
+    pfet_diode = _lookup(driver, point, bias.pmos_diode, point.vdd - pfet_gate, "the bias pfet diode", overlap,
+                         current=mirror.current)
+    pfet_mirror = _lookup(driver, point, bias.pmos_mirror, point.vdd - vcas, "the bias pfet mirror", overlap,
+                          vgs=point.vdd - pfet_gate)
+    diode = _lookup(stack_table, point, bias.diode, vcas, "the vcas diode", overlap, current=pfet_mirror.current)
+    path.transistor("bias", "pg", "vg", None, mirror)
+    path.transistor("bias", "pg", "pg", None, pfet_diode)
+    path.transistor("bias", "vcas", "pg", None, pfet_mirror)
+    path.transistor("bias", "vcas", "vcas", None, diode)
+    path.line_capacitance += mirror.cgg
+
+    # SOURCES
+    # junctions at zero bias from the kit's area capacitance
+    kinds = {index: kind for kind in stack.slices for index in kind.sources}
     for source in array.sources:
+        kind = kinds[source.index]
+        nodes = stack.nodes[name][source.index]
+        drain, tail = nodes["drain"], nodes["tail"]
+        current = source.currents[name]
         what = f"source {source.index}"
-        nodes = None if held else stack.nodes[point.name][source.index]
-        drain = array.unit_drain if held else nodes["drain"]
-        current = source.currents[point.name]
-        device = _lookup(lut, point, source.m * unit.width, unit.length, drain, f"the devices of {what}",
-                         overlap, current=current / source.cells)
-        total = _Device(source.cells * device.gm, source.cells * device.gds, source.cells * device.cgg,
-                        source.cells * device.power, current, device.vgs)
-        line_capacitance += total.cgg
-        gm_total += total.gm
-        if held:
-            coherent += total.gm
-            array_power += total.power
-            continue
-
-        kind = slices[source.index]
-        cascode = _lookup(tables.stack, point, kind.cascode.width, kind.cascode.length, nodes["tail"] - drain,
-                          f"the cascode of {what}", overlap, fingers=kind.cascode.fingers, vsb=drain, current=current)
-        switch = _lookup(tables.stack, point, kind.switch.width, kind.switch.length, vout - nodes["tail"],
-                         f"the switch of {what}", overlap, fingers=kind.switch.fingers, vsb=nodes["tail"],
+        units = _lookup(source_table, point, Fet(spec.device, source.m * unit.width, unit.length), drain,
+                        f"the devices of {what}", overlap, count=source.cells, current=current)
+        cascode = _lookup(stack_table, point, kind.cascode, tail - drain, f"the cascode of {what}", overlap,
+                          vsb=drain, current=current)
+        switch = _lookup(stack_table, point, kind.switch, vout - tail, f"the switch of {what}", overlap, vsb=tail,
                          current=current)
-        # junctions at zero bias from the kit's area capacitance; the cascode's cgg stands for its gate-source part
-        drain_capacitance = cascode.cgg + corner["junction"] * (source.cells * source.m * unit.width
-                                                                + kind.cascode.width) * DIFFUSION
-        tail_capacitance = switch.cgg + corner["junction"] * (kind.cascode.width + 2 * kind.switch.width) * DIFFUSION
-        to_source, to_cascode, to_switch = _transfers(total, cascode, switch, drain_capacitance, tail_capacitance)
-        coherent += total.gm * to_source
-        array_power += abs(to_source) ** 2 * total.power
-        stack_power += abs(to_cascode) ** 2 * cascode.power + abs(to_switch) ** 2 * switch.power
+        d, t = f"d{source.index}", f"t{source.index}"
+        path.transistor("array", d, "vg", None, units)
+        path.transistor("cascodes", t, "vcasf", d, cascode)
+        path.transistor("switches", None, None, t, switch, output=True)
+        path.capacitor(d, None, junction * (source.units * unit.width + kind.cascode.width) * DIFFUSION)
+        path.capacitor(t, None, junction * (kind.cascode.width + 2 * kind.switch.width) * DIFFUSION)
+        path.line_capacitance += units.cgg
+        path.cascode_capacitance += cascode.cgg
+        path.gm_total += units.gm
+    return path
 
-    return _Point(point, gate_voltage, abs(coherent), gm_total, array_power, stack_power, line_capacitance, reference,
-                  point.temp + 273.15, corner["resistor"])
+
+def capacitor_finger(tables, array, point, voltage, context):
+    """Gate capacitance of one MOS capacitor finger (the unit's width by CAP_LENGTH) with its gate at voltage and
+    drain, source and bulk on vss."""
+    # the tables start at their lowest VDS
+    lut = tables.source
+    return _lookup(lut, point, Fet(lut.device, array.unit.width, CAP_LENGTH), float(lut.vds[0]),
+                   "the MOS capacitor", context.overlap, vgs=voltage).cgg
 
 
 # INPUTS
@@ -416,12 +514,17 @@ def _check_array(array, points):
                 raise SizingError(f"noise: source {source.index} has no current at {point.name}")
 
 
-def _check_stack(spec, array, stack):
+def check_stack(spec, array, stack):
+    """The stack's slices and every node voltage the analog path reads, at every point."""
     covered = [index for kind in stack.slices for index in kind.sources]
     indices = sorted(source.index for source in array.sources)
     if sorted(covered) != indices:
         raise SizingError(f"noise: the slice types cover sources {sorted(covered)}, not each of {indices} once")
     for point in spec.points:
+        for what, table in (("vg", stack.gate), ("vcas", stack.vcas), ("the reference drain", stack.reference_drain),
+                            ("the pfet gates of the bias", stack.bias.pfet_gate)):
+            if not _finite(table.get(point.name)) or not 0 < table[point.name] < point.vdd:
+                raise SizingError(f"noise: the stack gives no voltage of {what} at {point.name}")
         nodes = stack.nodes.get(point.name)
         if not isinstance(nodes, dict):
             raise SizingError(f"noise: the stack gives no node voltages at {point.name}")
@@ -445,8 +548,9 @@ def _corners(spec, kit, resistor):
     return result
 
 
-def _setup(spec, tables):
-    for table in (tables.source, tables.stack):
+def kit_context(spec, tables):
+    """The kit's resistor model, overlap cards and corner figures, read once."""
+    for table in (tables.source, tables.stack, tables.driver):
         if not math.isclose(table.frequency, FREQUENCY):
             raise SizingError(f"noise: {table.path} holds noise at {table.frequency:g} Hz, not {FREQUENCY:g} Hz")
     try:
@@ -457,17 +561,22 @@ def _setup(spec, tables):
     return SimpleNamespace(resistor=resistor, corners=_corners(spec, kit, resistor), overlap=Overlap(kit))
 
 
+def vcas_filter_figures(tables, array, stack, paths, context):
+    """Resistance and capacitance of the stack's vcas filter at each path's point."""
+    chosen = stack.vcas_filter
+    figures = []
+    for path in paths:
+        point = path.point
+        ohms = context.resistor.ohms(chosen.resistor.width, chosen.resistor.length, path.corner, point.temp)
+        capacitance = chosen.capacitor.fingers * capacitor_finger(tables, array, point, stack.vcas[point.name],
+                                                                  context)
+        figures.append((ohms, capacitance))
+    return figures
+
+
 # FILTER
 
-def _capacitor_cgg(tables, array, figures, context):
-    """Gate capacitance of one finger of the MOS capacitor at the gate line's voltage."""
-    lut = tables.source
-    # drain and source sit at vss; the tables start at their lowest VDS
-    return _lookup(lut, figures.point, array.unit.width, CAP_LENGTH, float(lut.vds[0]), "the MOS capacitor",
-                   context.overlap, vgs=figures.gate_voltage).cgg
-
-
-def _least(high, enough):
+def least_whole(high, enough):
     """Least whole number from 1 to high for which enough holds; enough must hold at high and rise with it."""
     low = 1
     while low < high:
@@ -479,7 +588,9 @@ def _least(high, enough):
     return low
 
 
-def _size(spec, tables, array, context, figures, log):
+def size_gate_filter(spec, tables, array, context, paths, vcas, log):
+    """The least resistor, then the least MOS capacitor beside the longest one, that keeps the gate line within
+    MARGIN of its share at every point with the vcas filter of vcas (ohms and farads at each path's point)."""
     resistor = context.resistor
     share = spec.noise_budget["gate_line"]
     target = MARGIN * share
@@ -487,12 +598,15 @@ def _size(spec, tables, array, context, figures, log):
     device = resistor.widths[width]
     nominal = resistor.corner("tt", "nom")
 
-    def ohms(squares, point):
-        return resistor.ohms(width, squares * width, point.corner, point.temp_k - 273.15)
+    def ohms(squares, path):
+        return resistor.ohms(width, squares * width, path.corner, path.point.temp)
+
+    def gate_line(squares, capacitance, index):
+        path = paths[index]
+        return math.sqrt(path.noise(ohms(squares, path), capacitance[index], *vcas[index])["gate_line"])
 
     def worst_ratio(squares, capacitance):
-        ratios = [(point.gate(ohms(squares, point), capacitance[index])[0] / target, point)
-                  for index, point in enumerate(figures)]
+        ratios = [(gate_line(squares, capacitance, index) / target, path) for index, path in enumerate(paths)]
         return max(ratios, key=lambda item: item[0])
 
     # resistor first, up to MOST_OHMS
@@ -500,44 +614,45 @@ def _size(spec, tables, array, context, figures, log):
     most = int((MOST_OHMS - start) / (resistor.ohms(width, 1.0, nominal, ROOM) - start) / width)
     if most < 1:
         raise SizingError(f"noise: one square of {device} is over {MOST_OHMS / 1e3:g} kohm")
-    line = [point.line_capacitance for point in figures]
-    finger = [0.0] * len(figures)
+    finger = [0.0] * len(paths)
     fingers = 0
 
     def capacitance(count):
-        return [base + count * one for base, one in zip(line, finger)]
+        return [count * one for one in finger]
 
-    if worst_ratio(most, line)[0] <= 1:
-        squares = _least(most, lambda count: worst_ratio(count, line)[0] <= 1)
+    if worst_ratio(most, capacitance(0))[0] <= 1:
+        squares = least_whole(most, lambda count: worst_ratio(count, capacitance(0))[0] <= 1)
     else:
         # then a MOS capacitor beside the longest resistor
         squares = most
-        finger = [_capacitor_cgg(tables, array, point, context) for point in figures]
-        ratio, point = worst_ratio(squares, capacitance(MOST_FINGERS))
+        finger = [capacitor_finger(tables, array, path.point, path.gate_voltage, context) for path in paths]
+        ratio, path = worst_ratio(squares, capacitance(MOST_FINGERS))
         if ratio > 1:
             raise SizingError(f"noise: the gate line stays at {ratio * target * 1e12:.3g} pA/rtHz at "
-                              f"{point.point.name} with {ohms(squares, point) / 1e3:.0f} kohm and a MOS capacitor of "
+                              f"{path.point.name} with {ohms(squares, path) / 1e3:.0f} kohm and a MOS capacitor of "
                               f"{MOST_FINGERS} fingers, over {MARGIN:g} of its share of {share * 1e12:.3g} pA/rtHz")
-        fingers = _least(MOST_FINGERS, lambda count: worst_ratio(squares, capacitance(count))[0] <= 1)
+        fingers = least_whole(MOST_FINGERS, lambda count: worst_ratio(squares, capacitance(count))[0] <= 1)
 
     length = round(squares * width, 4)
     chosen = Filter(device, width, length, squares, resistor.ohms(width, length, nominal, ROOM))
     capacitor = None
     if fingers:
         capacitor = Fet(spec.device, fingers * array.unit.width, CAP_LENGTH, fingers)
-    totals = capacitance(fingers)
-    ratio, decisive = worst_ratio(squares, totals)
+    extra = capacitance(fingers)
+    ratio, decisive = worst_ratio(squares, extra)
+    index = paths.index(decisive)
 
-    extra = "no MOS capacitor"
+    text = "no MOS capacitor"
     if fingers:
-        extra = f"MOS capacitor of {fingers} fingers of {array.unit.width:g} um x {CAP_LENGTH:g} um"
+        text = f"MOS capacitor of {fingers} fingers of {array.unit.width:g} um x {CAP_LENGTH:g} um"
     log(f"noise filter: {device}, W = {width:g} um, L = {length:g} um ({squares} squares), "
-        f"{chosen.ohms / 1e3:.1f} kohm nominal at {ROOM:g} C, {extra}")
+        f"{chosen.ohms / 1e3:.1f} kohm nominal at {ROOM:g} C, {text}")
     log(f"noise filter: decided at {decisive.point.name}: gate line {ratio * target * 1e12:.2f} pA/rtHz against "
         f"{target * 1e12:.2f} ({MARGIN:g} of the {share * 1e12:g} pA/rtHz share) with "
-        f"R = {ohms(squares, decisive) / 1e3:.1f} kohm, C = {totals[figures.index(decisive)] * 1e12:.2f} pF, "
+        f"R = {ohms(squares, decisive) / 1e3:.1f} kohm, "
+        f"C = {(decisive.line_capacitance + extra[index]) * 1e12:.2f} pF, "
         f"gm_total = {decisive.gm_total * 1e3:.2f} mS")
-    return chosen, capacitor, [ohms(squares, point) for point in figures], totals
+    return chosen, capacitor, [ohms(squares, path) for path in paths], extra
 
 
 # BUDGET
@@ -545,34 +660,40 @@ def _size(spec, tables, array, context, figures, log):
 def budget(spec, tables, array, stack, *, log=print):
     """Gate-line filter and the output noise at 1 MHz at full-scale code at every point of the spec."""
     _check_array(array, spec.points)
-    _check_stack(spec, array, stack)
-    context = _setup(spec, tables)
-    figures = [_bias(spec, tables, array, stack, point, context) for point in spec.points]
-    chosen, capacitor, resistances, capacitances = _size(spec, tables, array, context, figures, log)
+    check_stack(spec, array, stack)
+    if getattr(stack, "vcas_filter", None) is None:
+        raise SizingError("noise: the stack has no vcas filter")
+    context = kit_context(spec, tables)
+    paths = [analog_path(spec, tables, array, stack, point, context) for point in spec.points]
+    vcas = vcas_filter_figures(tables, array, stack, paths, context)
+    chosen, capacitor, resistances, extra = size_gate_filter(spec, tables, array, context, paths, vcas, log)
 
     # The reference row takes the shot noise of iref, which the benches' ideal source leaves out.
-    rows = {}
-    points = {}
+    rows, parts, points = {}, {}, {}
     shot = 2 * ELECTRON * spec.reference_current
-    for point, ohms, capacitance in zip(figures, resistances, capacitances):
-        line, reference_gain = point.gate(ohms, capacitance)
-        row = {"array": math.sqrt(point.array_power), "gate_line": line, "stack": math.sqrt(point.stack_power),
-               "reference": reference_gain * math.sqrt(shot)}
-        row["total"] = math.sqrt(sum(row[name] ** 2 for name in CONTRIBUTORS))
-        rows[point.point.name] = row
+    for path, ohms, added, (vcas_ohms, vcas_capacitance) in zip(paths, resistances, extra, vcas):
+        powers = path.noise(ohms, added, vcas_ohms, vcas_capacitance, shot)
+        name = path.point.name
+        parts[name] = {part: math.sqrt(powers[part]) for part in STACK_PARTS}
+        row = {"array": math.sqrt(powers["array"]), "gate_line": math.sqrt(powers["gate_line"]),
+               "stack": math.sqrt(sum(powers[part] for part in STACK_PARTS)),
+               "reference": math.sqrt(powers["reference"])}
+        row["total"] = math.sqrt(sum(row[contributor] ** 2 for contributor in CONTRIBUTORS))
+        rows[name] = row
+        capacitance = path.line_capacitance + added
         constant = ohms * capacitance
-        points[point.point.name] = {"ohms": ohms, "gate_capacitance_f": capacitance,
-                                    "reference_capacitance_f": point.reference.cgg,
-                                    "corner_hz": 1 / (2 * math.pi * constant), "time_constant_s": constant,
-                                    "gm_total_s": point.gm_total, "gate_voltage": point.gate_voltage}
+        points[name] = {"ohms": ohms, "gate_capacitance_f": capacitance,
+                        "reference_capacitance_f": path.reference_capacitance,
+                        "corner_hz": 1 / (2 * math.pi * constant), "time_constant_s": constant,
+                        "gm_total_s": path.gm_total, "gate_voltage": path.gate_voltage}
 
     name, total = worst(rows)
     result = Noise(chosen, capacitor,
-                   gate_capacitance=min(capacitances),
+                   gate_capacitance=min(figures["gate_capacitance_f"] for figures in points.values()),
                    corner_frequency=max(figures["corner_hz"] for figures in points.values()),
                    time_constant=max(figures["time_constant_s"] for figures in points.values()),
-                   rows=rows, worst=(name, total), budget=dict(spec.noise_budget), limit=spec.limits.noise,
-                   points=points)
+                   rows=rows, parts=parts, worst=(name, total), budget=dict(spec.noise_budget),
+                   limit=spec.limits.noise, points=points)
     log(f"noise filter: corner {result.corner_frequency / 1e3:.2f} kHz and time constant "
         f"{result.time_constant * 1e6:.1f} us at the extremes, gate capacitance "
         f"{result.gate_capacitance * 1e12:.1f} pF or more")
@@ -590,17 +711,3 @@ def budget(spec, tables, array, stack, *, log=print):
         raise SizingError(f"noise: the predicted output noise is {rows[over[0]]['total'] * 1e12:.2f} pA/rtHz at "
                           f"{over[0]}, over the noise row of {spec.limits.noise * 1e12:g} pA/rtHz{also}")
     return result
-
-
-def held(spec, tables, array, noise, point):
-    """Array and gate-line output noise at point with every source drain on an ideal source at array.unit_drain,
-    no cascode and a noiseless reference, as in the second simulation."""
-    _check_array(array, [point])
-    context = _setup(spec, tables)
-    figures = _bias(spec, tables, array, None, point, context, held=True)
-    ohms = context.resistor.ohms(noise.filter.width, noise.filter.length, figures.corner, point.temp)
-    capacitance = figures.line_capacitance
-    if noise.capacitor is not None:
-        capacitance += noise.capacitor.fingers * _capacitor_cgg(tables, array, figures, context)
-    line, _ = figures.gate(ohms, capacitance)
-    return {"array": math.sqrt(figures.array_power), "gate_line": line, "ohms": ohms, "capacitance": capacitance}

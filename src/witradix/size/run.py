@@ -46,7 +46,8 @@ def size(spec_path, out, root=None, say=print):
     clock.stage("spec and tables")
     spec = read(spec_path, root)
     tables = Tables(spec)
-    clock.done(f"{len(spec.points)} points, tables of {', '.join(sorted({spec.device, spec.stack_device, spec.driver_device}))}")
+    devices = sorted({spec.device, spec.stack_device, spec.driver_device})
+    clock.done(f"{len(spec.points)} points, tables of {', '.join(devices)}")
 
     clock.stage("unit")
 

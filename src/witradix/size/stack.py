@@ -1,8 +1,10 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from witradix.lut.table import LutError
-from witradix.size.design import Fet, SizingError, SliceType, rounded
+from witradix.size.design import Bias, Fet, Filter, SizingError, SliceType, VcasFilter, rounded
+from witradix.size.noise import (CAP_LENGTH, MOST_FINGERS, MOST_OHMS, ROOM, analog_path, capacitor_finger,
+                                 check_stack, kit_context, least_whole, size_gate_filter)
 
 FINGER = 7.0                          # um, every stack finger, in the unit's own width bin
 CASCODE_LENGTHS = (0.5, 0.25, 0.15)   # um, longest first
@@ -22,6 +24,14 @@ PASSES = 60                           # fixed-point passes of one set of node vo
 SETTLED = 1e-5                        # V
 VDS_RANGE = (0.1, 1.8)                # V, where the tables end
 VSB_RANGE = (0.0, 1.8)
+# The vcas filter takes the shortest time constant of VCAS_TIMES at which some capacitor keeps the cascode bias
+# contributor within BIAS_SHARE of the stack share at every point, because at power-up the cascode gates must
+# settle with the gate line, whose own time constant is under 10 us. At that time constant the capacitor is the
+# least that does so: a larger capacitor on a shorter resistor lowers only the resistor's own noise. For the
+# design of dac10 the time constant is shortest at ff -40 C, where even 400 fingers leave about 2.7 pA/rtHz, so a
+# tighter share would cost capacitor fast.
+VCAS_TIMES = (10e-6, 15e-6, 20e-6, 30e-6)   # s
+BIAS_SHARE = 0.7
 
 
 @dataclass(frozen=True)
@@ -42,21 +52,6 @@ class Margin:
 
 
 @dataclass
-class Bias:
-    """Cascode bias branch: mirror devices on the gate line feed a pfet mirror, which feeds the vcas diode."""
-    mirror: Fet              # one device of the array's type, gate on vg
-    mirror_count: int
-    pmos_diode: Fet
-    pmos_mirror: Fet
-    diode: Fet               # gate and drain on vcas, source on vss
-    current: dict = field(default_factory=dict)   # point name -> A through the vcas diode
-
-    def devices(self):
-        return {"mirror": self.mirror, "pmos_diode": self.pmos_diode, "pmos_mirror": self.pmos_mirror,
-                "diode": self.diode}
-
-
-@dataclass
 class Stack:
     slices: list             # SliceType, every source in exactly one
     reference_cascode: Fet
@@ -68,13 +63,18 @@ class Stack:
     output: dict             # point name -> V of outp at full scale
     margins: list            # Margin rows
     least: Margin
+    vcas_filter: VcasFilter | None = None
 
     def transistors(self):
-        """Devices of every slice and of the bias, a finger counted as a device of its own."""
+        """Devices of every slice, of the bias and of the vcas capacitor, a finger counted as a device of its
+        own."""
         count = sum(len(kind.sources) * (kind.cascode.fingers + 2 * kind.switch.fingers + 4) for kind in self.slices)
         bias = self.bias
-        return (count + self.reference_cascode.fingers + bias.mirror_count + bias.pmos_diode.fingers
-                + bias.pmos_mirror.fingers + bias.diode.fingers)
+        count += (self.reference_cascode.fingers + bias.mirror_count + bias.pmos_diode.fingers
+                  + bias.pmos_mirror.fingers + bias.diode.fingers)
+        if self.vcas_filter is not None:
+            count += self.vcas_filter.capacitor.fingers
+        return count
 
     def to_json(self):
         return rounded({
@@ -83,7 +83,9 @@ class Stack:
                         "driver_p": _fet(kind.driver_p)} for kind in self.slices],
             "reference_cascode": _fet(self.reference_cascode),
             "bias": {**{name: _fet(fet) for name, fet in self.bias.devices().items()},
-                     "mirror_count": self.bias.mirror_count, "current_A": self.bias.current},
+                     "mirror_count": self.bias.mirror_count, "current_A": self.bias.current,
+                     "pfet_gate_V": self.bias.pfet_gate},
+            "vcas_filter": _vcas_json(self.vcas_filter),
             "vcas_V": self.vcas,
             "gate_V": self.gate,
             "reference_drain_V": self.reference_drain,
@@ -105,6 +107,7 @@ class Stack:
         lines.append(f"stack bias: {bias.mirror_count} mirror devices of {bias.mirror.width:g} um / "
                      f"{bias.mirror.length:g} um, pfet pair {_geometry(bias.pmos_mirror)}, vcas diode "
                      f"{_geometry(bias.diode)}, {currents[0] * 1e6:.2f} to {currents[-1] * 1e6:.2f} uA")
+        lines += _vcas_lines(self.vcas_filter)
         drains = {point: min(node["drain"] for node in nodes.values()) for point, nodes in self.nodes.items()}
         low, high = min(drains, key=drains.get), max(drains, key=drains.get)
         lines.append(f"stack lowest unit drain {drains[low]:.3f} V ({low}) to {drains[high]:.3f} V ({high}), "
@@ -116,6 +119,33 @@ class Stack:
 
 def _fet(fet):
     return {"device": fet.device, "width_um": fet.width, "length_um": fet.length, "fingers": fet.fingers}
+
+
+def _vcas_json(chosen):
+    if chosen is None:
+        return None
+    resistor = chosen.resistor
+    return {"resistor": {"device": resistor.device, "width_um": resistor.width, "length_um": resistor.length,
+                         "squares": resistor.squares, "ohms": resistor.ohms},
+            "capacitor": _fet(chosen.capacitor), "time_constant_s": chosen.time, "bias_share": BIAS_SHARE,
+            "points": chosen.points}
+
+
+def _vcas_lines(chosen):
+    if chosen is None:
+        return []
+    resistor, capacitor = chosen.resistor, chosen.capacitor
+    figures = chosen.points.values()
+    capacitances = [item["capacitance_f"] for item in figures]
+    corners = [item["corner_hz"] for item in figures]
+    name, bias = max(((point, item["bias_A"]) for point, item in chosen.points.items()), key=lambda item: item[1])
+    return [f"stack vcas filter for the source cascodes: {resistor.device} of {resistor.squares:g} squares "
+            f"(L = {resistor.length:g} um, {resistor.ohms / 1e3:.1f} kohm nominal at {ROOM:g} C), MOS capacitor "
+            f"{_geometry(capacitor)} ({min(capacitances) * 1e12:.1f} to {max(capacitances) * 1e12:.1f} pF), "
+            f"corner {min(corners) / 1e3:.1f} to {max(corners) / 1e3:.1f} kHz; the reference cascode stays on "
+            "the diode's vcas",
+            f"stack vcas filter rule: time constant within {chosen.time * 1e6:g} us, the least capacitor for a cascode "
+            f"bias contributor within {BIAS_SHARE:g} of the stack share, largest {bias * 1e12:.2f} pA/rtHz at {name}"]
 
 
 def _row(row):
@@ -407,6 +437,7 @@ class _Solved:
     vcas: float
     reference_drain: float
     bias_current: float
+    pfet_gate: float         # V of the pfet pair's gates
     nodes: dict
     rows: list
 
@@ -481,7 +512,7 @@ def _solve(spec, tables, array, kinds, reference_cascode, bias, tails, point):
         row(place, "unit" if source.m == 1 else f"cell of {source.m} units", drain, units.vdsat)
         row(place, "cascode", tail - drain, cascode.vdsat)
         row(place, "switch", out - tail, switch.vdsat)
-    return _Solved(gate, vcas, reference_drain, pfet_mirror.current, nodes, rows)
+    return _Solved(gate, vcas, reference_drain, pfet_mirror.current, point.vdd - source_gate, nodes, rows)
 
 
 # STAGE
@@ -545,7 +576,8 @@ def size_stack(spec, tables, array):
     rows = [row for item in chosen.solved.values() for row in item.rows]
     worst = check(rows, spec.margin)
     chosen.bias.current = {name: item.bias_current for name, item in chosen.solved.items()}
-    return Stack(
+    chosen.bias.pfet_gate = {name: item.pfet_gate for name, item in chosen.solved.items()}
+    stack = Stack(
         slices=chosen.slices,
         reference_cascode=chosen.reference_cascode,
         bias=chosen.bias,
@@ -557,3 +589,87 @@ def size_stack(spec, tables, array):
         margins=rows,
         least=worst,
     )
+    stack.vcas_filter = size_vcas_filter(spec, tables, array, stack)
+    return stack
+
+
+# VCAS FILTER
+
+class VcasRule:
+    """The vcas filter's rule on one stack: for a capacitor of some fingers, the longest resistor within the time
+    constant and the cascode bias contributor at every point, each judged with the gate-line filter that the
+    noise stage picks beside it."""
+
+    def __init__(self, spec, tables, array, stack, time=VCAS_TIMES[0]):
+        check_stack(spec, array, stack)
+        self.spec, self.tables, self.array = spec, tables, array
+        self.context = kit_context(spec, tables)
+        resistor = self.context.resistor
+        self.paths = [analog_path(spec, tables, array, stack, point, self.context) for point in spec.points]
+        self.finger = [capacitor_finger(tables, array, path.point, stack.vcas[path.point.name], self.context)
+                       for path in self.paths]
+        self.width = min(resistor.widths)
+        self.device = resistor.widths[self.width]
+        self.target = BIAS_SHARE * spec.noise_budget["stack"]
+        self.time = time                 # s
+        nominal = resistor.corner("tt", "nom")
+        start = resistor.ohms(self.width, 0.0, nominal, ROOM)
+        self.most = int((MOST_OHMS - start) / (resistor.ohms(self.width, 1.0, nominal, ROOM) - start) / self.width)
+
+    def ohms(self, squares, path):
+        return self.context.resistor.ohms(self.width, squares * self.width, path.corner, path.point.temp)
+
+    def fits(self, squares, fingers):
+        return all(self.ohms(squares, path) * fingers * one <= self.time for path, one in zip(self.paths, self.finger))
+
+    def squares(self, fingers):
+        """Longest resistor, up to MOST_OHMS, within the time constant at every point; 0 where one square is too
+        long."""
+        if not self.fits(1, fingers):
+            return 0
+        return least_whole(self.most, lambda count: not self.fits(count + 1, fingers))
+
+    def bias(self, fingers):
+        """Cascode bias contributor (A/rtHz) at every point with the longest resistor for fingers."""
+        squares = self.squares(fingers)
+        if squares == 0:
+            return [math.inf] * len(self.paths)
+        vcas = [(self.ohms(squares, path), fingers * one) for path, one in zip(self.paths, self.finger)]
+        _, _, resistances, extra = size_gate_filter(self.spec, self.tables, self.array, self.context, self.paths,
+                                                    vcas, lambda text: None)
+        return [math.sqrt(path.noise(gate_ohms, added, *figures)["bias"])
+                for path, gate_ohms, added, figures in zip(self.paths, resistances, extra, vcas)]
+
+    def enough(self, fingers):
+        return max(self.bias(fingers)) <= self.target
+
+
+def size_vcas_filter(spec, tables, array, stack):
+    """Resistor from the vcas diode and MOS capacitor on the source cascodes' gates."""
+    rule = VcasRule(spec, tables, array, stack)
+    for time in VCAS_TIMES:
+        rule.time = time
+        noise = rule.bias(MOST_FINGERS)
+        if max(noise) <= rule.target:
+            break
+    else:
+        worst = max(range(len(noise)), key=noise.__getitem__)
+        raise SizingError(f"stack: the cascode bias stays at {noise[worst] * 1e12:.3g} pA/rtHz at "
+                          f"{rule.paths[worst].point.name} with a vcas capacitor of {MOST_FINGERS} fingers and a "
+                          f"time constant of {rule.time * 1e6:g} us, over {BIAS_SHARE:g} of the stack share of "
+                          f"{spec.noise_budget['stack'] * 1e12:g} pA/rtHz")
+    fingers = least_whole(MOST_FINGERS, rule.enough)
+    squares = rule.squares(fingers)
+
+    length = round(squares * rule.width, 4)
+    resistor = rule.context.resistor
+    chosen = Filter(rule.device, rule.width, length, squares,
+                    resistor.ohms(rule.width, length, resistor.corner("tt", "nom"), ROOM))
+    points = {}
+    for path, one, value in zip(rule.paths, rule.finger, rule.bias(fingers)):
+        ohms, capacitance = rule.ohms(squares, path), fingers * one
+        points[path.point.name] = {"ohms": ohms, "capacitance_f": capacitance,
+                                   "cascode_capacitance_f": path.cascode_capacitance,
+                                   "corner_hz": 1 / (2 * math.pi * ohms * capacitance),
+                                   "time_constant_s": ohms * capacitance, "bias_A": value}
+    return VcasFilter(chosen, Fet(spec.device, fingers * array.unit.width, CAP_LENGTH, fingers), rule.time, points)
