@@ -7,7 +7,7 @@ committed copy, which the layout build reads, and the sign-off lists it as a reb
 fails.
 
 The figures below are those of design/dac10/sizes.json as written by ``witradix size spec/dac10.toml`` on the
-tree of commit RUN_COMMIT, with the tables of ``make lut`` from the same tree. That run took 80 s on one core,
+tree of commit e4fa0b3, with the tables of ``make lut`` from the same tree. That run took 80 s on one core,
 of which 49 s went to the count search and 18 s to the unit screen.
 
 The chosen design
@@ -325,8 +325,9 @@ Stack and noise
 Checks against second simulations
 ---------------------------------
 
-The tests compare each kind of figure once with ngspice, at one point each. The agreements below are those
-the tests printed on the tree of the commit that adds this note, whose design is that of 10a2924.
+The tests compare each kind of figure once with ngspice, at one or two points. The agreements below are those
+the tests printed on the trees of commit 10a2924 (full scale and headroom) and e4fa0b3 (noise). The sources, the
+reference group and the operating point are the same in both, and e4fa0b3 added the vcas filter.
 
 .. list-table::
    :header-rows: 1
