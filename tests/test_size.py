@@ -8,7 +8,7 @@ from witradix import redundancy
 from witradix.model import Yield
 from witradix.size import run, sources
 from witradix.size import spec as specs
-from witradix.size.design import SizingError, Tables, read_sizes
+from witradix.size.design import SizingError, Tables, extreme, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "dac10.toml"
@@ -119,13 +119,13 @@ def test_noise_budget_over_the_row_fails(tmp_path):
 def test_extreme_picks_both_ends_in_either_order(order):
     values = {"a": 0.9, "b": 1.1, "c": 1.0}
     ordered = {name: values[name] for name in order}
-    assert sources.extreme(ordered, largest=True) == "b"
-    assert sources.extreme(ordered, largest=False) == "a"
+    assert extreme(ordered, largest=True) == "b"
+    assert extreme(ordered, largest=False) == "a"
 
 
 def test_extreme_of_nothing_fails():
     with pytest.raises(SizingError):
-        sources.extreme({}, largest=True)
+        extreme({}, largest=True)
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])

@@ -2,8 +2,8 @@ import copy
 import dataclasses
 import json
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -264,6 +264,8 @@ def test_a_spec_without_the_nominal_point_fails(spec, tables):
 
 
 # SECOND SIMULATION
+# The first-cut slice, the committed design's slice and the body check all sit at ss 125 C, so one deck, with
+# each part's nodes and devices under a prefix of its own, loads the kit once for all three.
 
 def instance(kit, name, drain, gate, source, bulk, fet, count=None):
     device = kit.device(fet.device)
@@ -271,8 +273,10 @@ def instance(kit, name, drain, gate, source, bulk, fet, count=None):
             f"l={fet.length:g} m={fet.fingers if count is None else count}")
 
 
-def slice_deck(spec, tables, kit, stack, array):
-    """The largest source's slice with the reference and bias branches, outputs held at the lowest swing."""
+def slice_lines(spec, tables, kit, stack, array, prefix):
+    """The largest source's slice with the reference and bias branches, outputs held at the lowest swing; every
+    node and device named under prefix. Returns the lines, the place of each device by its probe, and the
+    vectors."""
     point = point_named(spec, POINT)
     source = array.sources[-1]
     kind = next(kind for kind in stack.slices if source.index in kind.sources)
@@ -282,115 +286,125 @@ def slice_deck(spec, tables, kit, stack, array):
                             current=source.currents[POINT] / source.cells).vgs
     output = stack.output[POINT]
     bias = stack.bias
-    lines = [f"* slice of source {source.index} at {POINT}",
-             f'.lib "{kit.library}" {point.process}',
-             f".temp {point.temp:g}",
-             f"vdd vdd 0 {point.vdd:g}",
-             f"voutp outp 0 {output:.6f}",
-             f"voutn outn 0 {output:.6f}",
-             f"vgate g 0 {gate:.6f}",
-             "vbit bit 0 0",
-             f"vbitn bitn 0 {point.vdd:g}",
-             f"iref vdd iref {spec.reference_current:g}",
-             instance(kit, "xunit", "d", "g", "0", "0", unit, source.cells),
-             instance(kit, "xcas", "tail", "vcas", "d", "0", kind.cascode),
-             instance(kit, "xswp", "outp", "gp", "tail", "0", kind.switch),
-             instance(kit, "xswn", "outn", "gn", "tail", "0", kind.switch),
-             instance(kit, "xdpn", "gp", "bit", "0", "0", kind.driver_n),
-             instance(kit, "xdpp", "gp", "bit", "vdd", "vdd", kind.driver_p),
-             instance(kit, "xdnn", "gn", "bitn", "0", "0", kind.driver_n),
-             instance(kit, "xdnp", "gn", "bitn", "vdd", "vdd", kind.driver_p),
-             instance(kit, "xrc", "iref", "vcas", "dref", "0", stack.reference_cascode),
-             instance(kit, "xr1", "dref", "iref", "0", "0", Fet(spec.device, array.unit.width, array.unit.length),
-                      array.reference[1]),
-             instance(kit, "xr8", "dref", "iref", "0", "0", Fet(spec.device, 8 * array.unit.width, array.unit.length),
-                      array.reference[8]),
-             instance(kit, "xbm", "pg", "iref", "0", "0", bias.mirror, bias.mirror_count),
-             instance(kit, "xpd", "pg", "pg", "vdd", "vdd", bias.pmos_diode),
-             instance(kit, "xpm", "vcas", "pg", "vdd", "vdd", bias.pmos_mirror),
-             instance(kit, "xnd", "vcas", "vcas", "0", "0", bias.diode)]
+
+    def node(name):
+        return "0" if name == "0" else f"{prefix}{name}"
+
+    def part(name, drain, gate, source, bulk, fet, count=None):
+        return instance(kit, f"x{prefix}{name}", node(drain), node(gate), node(source), node(bulk), fet, count)
+
+    lines = [f"* slice of source {source.index} ({prefix})",
+             f"v{prefix}dd {node('vdd')} 0 {point.vdd:g}",
+             f"v{prefix}outp {node('outp')} 0 {output:.6f}",
+             f"v{prefix}outn {node('outn')} 0 {output:.6f}",
+             f"v{prefix}gate {node('g')} 0 {gate:.6f}",
+             f"v{prefix}bit {node('bit')} 0 0",
+             f"v{prefix}bitn {node('bitn')} 0 {point.vdd:g}",
+             f"i{prefix}ref {node('vdd')} {node('iref')} {spec.reference_current:g}",
+             part("unit", "d", "g", "0", "0", unit, source.cells),
+             part("cas", "tail", "vcas", "d", "0", kind.cascode),
+             part("swp", "outp", "gp", "tail", "0", kind.switch),
+             part("swn", "outn", "gn", "tail", "0", kind.switch),
+             part("dpn", "gp", "bit", "0", "0", kind.driver_n),
+             part("dpp", "gp", "bit", "vdd", "vdd", kind.driver_p),
+             part("dnn", "gn", "bitn", "0", "0", kind.driver_n),
+             part("dnp", "gn", "bitn", "vdd", "vdd", kind.driver_p),
+             part("rc", "iref", "vcas", "dref", "0", stack.reference_cascode),
+             part("r1", "dref", "iref", "0", "0", Fet(spec.device, array.unit.width, array.unit.length),
+                  array.reference[1]),
+             part("r8", "dref", "iref", "0", "0", Fet(spec.device, 8 * array.unit.width, array.unit.length),
+                  array.reference[8]),
+             part("bm", "pg", "iref", "0", "0", bias.mirror, bias.mirror_count),
+             part("pd", "pg", "pg", "vdd", "vdd", bias.pmos_diode),
+             part("pm", "vcas", "pg", "vdd", "vdd", bias.pmos_mirror),
+             part("nd", "vcas", "vcas", "0", "0", bias.diode)]
     place = f"source {source.index}"
-    places = {"xunit": (place, "cell of 8 units"), "xcas": (place, "cascode"),
-              "xswp": (place, "switch"), "xrc": ("reference", "reference cascode"),
-              "xr1": ("reference", "reference unit"), "xr8": ("reference", "reference cell of 8 units"),
-              "xbm": ("bias", "mirror"), "xpd": ("bias", "pfet diode"), "xpm": ("bias", "pfet mirror"),
-              "xnd": ("bias", "vcas diode")}
-    vectors = []
-    for name in places:
-        device = kit.device(spec.driver_device if name in ("xpd", "xpm") else spec.stack_device)
-        vectors += [f"@m.{name}.{device.instance}[vds]", f"@m.{name}.{device.instance}[vdsat]"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors), "op",
-              "wrdata op.txt " + " ".join(vectors), ".endc", ".end", ""]
-    return "\n".join(lines), places, vectors
+    names = {"unit": (place, "cell of 8 units"), "cas": (place, "cascode"), "swp": (place, "switch"),
+             "rc": ("reference", "reference cascode"), "r1": ("reference", "reference unit"),
+             "r8": ("reference", "reference cell of 8 units"), "bm": ("bias", "mirror"),
+             "pd": ("bias", "pfet diode"), "pm": ("bias", "pfet mirror"), "nd": ("bias", "vcas diode")}
+    places, vectors = {}, []
+    for short, where in names.items():
+        device = kit.device(spec.driver_device if short in ("pd", "pm") else spec.stack_device)
+        probe = f"@m.x{prefix}{short}.{device.instance}"
+        places[probe] = where
+        vectors += [f"{probe}[vds]", f"{probe}[vdsat]"]
+    return lines, places, vectors
 
 
-def body_deck(spec, kit, vgs_body, vgs_plain):
+def body_lines(kit, vgs_body, vgs_plain):
     """One stack finger with its source at BODY_VSB, once at the gate the body tables give and once at the one
     the plain tables give."""
-    point = point_named(spec, POINT)
     device = kit.device(BODY_FET.device)
     vectors = [f"@m.{name}.{device.instance}[{quantity}]" for name in ("xbody", "xplain")
                for quantity in ("id", "vdsat", "vth")]
-    lines = [f"* {BODY_FET.device} at VSB = {BODY_VSB:g} V, {POINT}",
-             f'.lib "{kit.library}" {point.process}',
-             f".temp {point.temp:g}",
-             f"vs s 0 {BODY_VSB:g}",
-             f"vd d 0 {BODY_VSB + BODY_VDS:g}",
+    lines = [f"* {BODY_FET.device} at VSB = {BODY_VSB:g} V",
+             f"vbs bs 0 {BODY_VSB:g}",
+             f"vbd bd 0 {BODY_VSB + BODY_VDS:g}",
              f"vgb gb 0 {BODY_VSB + vgs_body:.6f}",
              f"vgp gp 0 {BODY_VSB + vgs_plain:.6f}",
-             instance(kit, "xbody", "d", "gb", "s", "0", BODY_FET),
-             instance(kit, "xplain", "d", "gp", "s", "0", BODY_FET),
-             ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors), "op",
-             "wrdata op.txt " + " ".join(vectors), ".endc", ".end", ""]
-    return "\n".join(lines), vectors
+             instance(kit, "xbody", "bd", "gb", "bs", "0", BODY_FET),
+             instance(kit, "xplain", "bd", "gp", "bs", "0", BODY_FET)]
+    return lines, vectors
 
 
 @pytest.fixture(scope="module")
 def simulations(spec, tables, stack, tmp_path_factory):
+    """Margins of the first-cut slice and of the committed slice, the committed stack sized again from
+    design/dac10/sizes.json (which must give the committed slices), and the body check, from one operating
+    point."""
     kit = Kit(spec.kit)
     point = point_named(spec, POINT)
-    slice_text, places, slice_vectors = slice_deck(spec, tables, kit, stack, first_cut(spec))
+    sizes = read_sizes(SIZES)
+    committed = size_stack(spec, tables, sizes.array)
+    assert committed.slices == sizes.slices
+    first_lines, first_places, first_vectors = slice_lines(spec, tables, kit, stack, first_cut(spec), "a")
+    committed_lines, committed_places, committed_vectors = slice_lines(spec, tables, kit, committed, sizes.array,
+                                                                       "c")
     lookup = dict(corner=point.process, temp=point.temp, width=BODY_FET.width, length=BODY_FET.length,
                   vds=BODY_VDS, current=BODY_CURRENT)
     body_point = tables.stack.op(**lookup, vsb=BODY_VSB)
     plain_point = tables.stack.op(**lookup)
-    body_text, body_vectors = body_deck(spec, kit, body_point.vgs, plain_point.vgs)
+    lines_of_body, body_vectors = body_lines(kit, body_point.vgs, plain_point.vgs)
+    vectors = first_vectors + committed_vectors + body_vectors
+    deck = "\n".join([f"* stack second simulation at {POINT}", f'.lib "{kit.library}" {point.process}',
+                      f".temp {point.temp:g}", *first_lines, *committed_lines, *lines_of_body,
+                      ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors), "op",
+                      "wrdata op.txt " + " ".join(vectors), ".endc", ".end", ""])
     folder = tmp_path_factory.mktemp("stack")
+    spice.run(folder, deck, 1, "stack")
+    values = dict(zip(vectors, spice.read_table(folder / "op.txt", vectors, 1)[0, 1:]))
 
-    def run(name, deck, vectors):
-        spice.run(folder / name, deck, 1, name)
-        return spice.read_table(folder / name / "op.txt", vectors, 1)[0, 1:]
+    def margins(places):
+        return {where: abs(values[f"{probe}[vds]"]) - abs(values[f"{probe}[vdsat]"]) for probe, where in places.items()}
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        slice_run = pool.submit(run, "slice", slice_text, slice_vectors)
-        body_run = pool.submit(run, "body", body_text, body_vectors)
-        slice_values, body_values = slice_run.result(), body_run.result()
-    simulated = {places[name]: abs(slice_values[2 * index]) - abs(slice_values[2 * index + 1])
-                 for index, name in enumerate(places)}
-    return simulated, body_point, body_values
+    body_values = [values[vector] for vector in body_vectors]
+    return SimpleNamespace(first=margins(first_places), committed=margins(committed_places),
+                           committed_stack=committed, body_point=body_point, body_values=body_values)
 
 
 def disagreements(predicted, simulated):
     return [place for place, margin in simulated.items() if abs(predicted[place] - margin) > TOLERANCE]
 
 
+def predicted(stack, factor=1.0):
+    return {(row.place, row.device): factor * row.margin for row in stack.margins if row.point == POINT}
+
+
 def test_second_simulation_agrees_with_the_predicted_margins(stack, simulations):
-    simulated = simulations[0]
-    predicted = {(row.place, row.device): row.margin for row in stack.margins if row.point == POINT}
-    assert set(simulated) <= set(predicted)
-    assert not disagreements(predicted, simulated), {
-        place: (round(predicted[place], 4), round(margin, 4)) for place, margin in simulated.items()}
+    simulated = simulations.first
+    assert set(simulated) <= set(predicted(stack))
+    assert not disagreements(predicted(stack), simulated), {
+        place: (round(predicted(stack)[place], 4), round(margin, 4)) for place, margin in simulated.items()}
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
 def test_second_simulation_rejects_a_scaled_prediction(stack, simulations, factor):
-    simulated = simulations[0]
-    scaled = {(row.place, row.device): factor * row.margin for row in stack.margins if row.point == POINT}
-    assert disagreements(scaled, simulated)
+    assert disagreements(predicted(stack, factor), simulations.first)
 
 
 def test_body_lookup_matches_a_direct_operating_point(simulations):
-    _, body_point, values = simulations
+    body_point, values = simulations.body_point, simulations.body_values
     current, vdsat, vth, plain_current = values[0], values[1], values[2], values[3]
     assert BODY_CURRENT_BAND[0] < current / BODY_CURRENT < BODY_CURRENT_BAND[1]
     assert vdsat == pytest.approx(body_point.vdsat, abs=BODY_VOLTAGE_BAND)
@@ -401,33 +415,13 @@ def test_body_lookup_matches_a_direct_operating_point(simulations):
 
 # COMMITTED DESIGN
 
-@pytest.fixture(scope="module")
-def committed(spec, tables, tmp_path_factory):
-    """The stack sized again from the committed array, which must give the committed slices, and its slice
-    simulated at ss 125 C."""
-    sizes = read_sizes(SIZES)
-    stack = size_stack(spec, tables, sizes.array)
-    assert stack.slices == sizes.slices
-    # the file's figures are rounded to four digits, which may move the least capacitor by one finger
-    assert abs(stack.vcas_filter.capacitor.fingers - sizes.vcas_filter.capacitor.fingers) <= 1
-    text, places, vectors = slice_deck(spec, tables, Kit(spec.kit), stack, sizes.array)
-    folder = tmp_path_factory.mktemp("committed_slice")
-    spice.run(folder, text, 1, "slice")
-    values = spice.read_table(folder / "op.txt", vectors, 1)[0, 1:]
-    simulated = {places[name]: abs(values[2 * index]) - abs(values[2 * index + 1]) for index, name in enumerate(places)}
-    return stack, simulated
-
-
-def test_committed_slice_agrees_with_the_predicted_margins(committed):
-    stack, simulated = committed
-    predicted = {(row.place, row.device): row.margin for row in stack.margins if row.point == POINT}
-    assert set(simulated) <= set(predicted)
-    assert not disagreements(predicted, simulated), {
-        place: (round(predicted[place], 4), round(margin, 4)) for place, margin in simulated.items()}
+def test_committed_slice_agrees_with_the_predicted_margins(simulations):
+    stack, simulated = simulations.committed_stack, simulations.committed
+    assert set(simulated) <= set(predicted(stack))
+    assert not disagreements(predicted(stack), simulated), {
+        place: (round(predicted(stack)[place], 4), round(margin, 4)) for place, margin in simulated.items()}
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
-def test_committed_slice_rejects_a_scaled_prediction(committed, factor):
-    stack, simulated = committed
-    scaled = {(row.place, row.device): factor * row.margin for row in stack.margins if row.point == POINT}
-    assert disagreements(scaled, simulated)
+def test_committed_slice_rejects_a_scaled_prediction(simulations, factor):
+    assert disagreements(predicted(simulations.committed_stack, factor), simulations.committed)

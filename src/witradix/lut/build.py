@@ -101,6 +101,18 @@ def sweep(kit, device, run, axes, folder):
         return found | {"sweep": sweep, "noise": noise}
 
 
+def _check_bin(run, chosen, expected, width, length):
+    if chosen != expected:
+        raise spice.SpiceError(f"{run.label}: ngspice chose bin {chosen} for W = {width:g} um, L = {length:g} um, "
+                               f"where the kit's bounds give {expected}")
+
+
+def _check_current(run, name, current):
+    """Every curve of a geometry, whatever the axes before VGS, must carry current at the top of the sweep."""
+    if not np.all(current[..., -1] > 0):
+        raise spice.SpiceError(f"{run.label}: {name} carries no current at the top of the VGS sweep")
+
+
 def _check_scale(values, expected, what):
     if values.shape != expected.shape or not np.allclose(values, expected, atol=1e-6):
         raise spice.SpiceError(f"{what}: the sweep points are not those the deck asked for")
@@ -202,17 +214,13 @@ def assemble(device, corners, temps, axes, runs, results):
             places = decks.geometries(axes)
             for column, name in enumerate(result["instances"]):
                 w, l = places[name]
-                if result["bins"][column] != bins[w, l]:
-                    raise spice.SpiceError(f"{run.label}: ngspice chose bin {result['bins'][column]} for "
-                                           f"W = {axes.widths[w]:g} um, L = {axes.lengths[l]:g} um, "
-                                           f"where the kit's bounds give {bins[w, l]}")
+                _check_bin(run, result["bins"][column], bins[w, l], axes.widths[w], axes.lengths[l])
                 converged[corner, temp, w, l] = True
                 # ngspice gives pmos id, vth and vdsat as magnitudes, as it does for nmos
                 for index, quantity in enumerate(QUANTITIES):
                     tables[quantity][corner, temp, w, l] = values[:, :, column, index]
                 noise[corner, temp, w, l] = noises[:, :, column]
-                if not np.all(tables["id"][corner, temp, w, l, :, -1] > 0):
-                    raise spice.SpiceError(f"{run.label}: {name} carries no current at the top of the VGS sweep")
+                _check_current(run, name, tables["id"][corner, temp, w, l])
         elif run.kind == "body":
             data = result["body"]
             _check_scale(data[:, 0], polarity * np.tile(vgs, len(axes.body_vsb) * len(axes.vds)), run.label)
@@ -221,15 +229,11 @@ def assemble(device, corners, temps, axes, runs, results):
             places = decks.geometries(axes, body=True)
             for column, name in enumerate(result["instances"]):
                 w, l = places[name]
-                if result["bins"][column] != body_bins[w, l]:
-                    raise spice.SpiceError(f"{run.label}: ngspice chose bin {result['bins'][column]} for "
-                                           f"W = {axes.body_widths[w]:g} um, L = {axes.body_lengths[l]:g} um, "
-                                           f"where the kit's bounds give {body_bins[w, l]}")
+                _check_bin(run, result["bins"][column], body_bins[w, l], axes.body_widths[w], axes.body_lengths[l])
                 body_converged[corner, temp, w, l] = True
                 for index, quantity in enumerate(QUANTITIES):
                     body[quantity][corner, temp, w, l] = values[:, :, :, column, index]
-                if not np.all(body["id"][corner, temp, w, l, :, :, -1] > 0):
-                    raise spice.SpiceError(f"{run.label}: {name} carries no current at the top of the VGS sweep")
+                _check_current(run, name, body["id"][corner, temp, w, l])
         elif run.kind == "mismatch":
             lengths = axes.mismatch_groups()[run.group]
             data = result["mismatch"]

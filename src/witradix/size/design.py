@@ -93,6 +93,43 @@ class Tables:
             raise SizingError(str(error)) from None
 
 
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def extreme(values, largest):
+    """The key of the largest or least value, the first named where two are equal."""
+    if not values:
+        raise SizingError("no value to pick from")
+    pick = max if largest else min
+    best = pick(values.values())
+    return next(key for key, value in values.items() if value == best)
+
+
+def check_array(array, points, stage):
+    """Raise, naming the stage, unless the array has sources of whole cells, a reference group, and a unit and
+    source current above zero at every point."""
+    if not array.sources:
+        raise SizingError(f"{stage}: the array has no source")
+    indices = [source.index for source in array.sources]
+    if len(set(indices)) != len(indices):
+        raise SizingError(f"{stage}: source indices {indices} repeat")
+    if not array.reference or not all(isinstance(m, int) and m > 0 and isinstance(count, int) and count > 0
+                                      for m, count in array.reference.items()):
+        raise SizingError(f"{stage}: the reference group {array.reference!r} is not a map of unit counts to devices")
+    for source in array.sources:
+        if source.cells < 1 or source.m < 1:
+            raise SizingError(f"{stage}: source {source.index} has {source.cells} devices of {source.m} units")
+    for point in points:
+        current = array.unit_currents.get(point.name)
+        if not finite(current) or current <= 0:
+            raise SizingError(f"{stage}: no unit current at {point.name}")
+        for source in array.sources:
+            current = source.currents.get(point.name)
+            if not finite(current) or current <= 0:
+                raise SizingError(f"{stage}: source {source.index} has no current at {point.name}")
+
+
 # ANALOG PATH
 
 @dataclass(frozen=True)

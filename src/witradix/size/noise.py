@@ -7,7 +7,7 @@ import numpy as np
 
 from witradix.lut.kit import Kit, KitError
 from witradix.lut.table import LutError
-from witradix.size.design import Fet, Filter, SizingError, rounded
+from witradix.size.design import Fet, Filter, SizingError, check_array, extreme, finite, rounded
 
 BOLTZMANN = 1.380649e-23     # J/K
 ELECTRON = 1.602176634e-19   # C
@@ -187,12 +187,10 @@ def worst(rows):
     """Point name and total of the row with the largest total; the first of equal ones."""
     if not rows:
         raise SizingError("noise: no point to pick the worst from")
-    name = None
     for point, row in rows.items():
         if "total" not in row or not math.isfinite(row["total"]):
             raise SizingError(f"noise: the row of {point} has no finite total")
-        if name is None or row["total"] > rows[name]["total"]:
-            name = point
+    name = extreme({point: row["total"] for point, row in rows.items()}, largest=True)
     return name, rows[name]["total"]
 
 
@@ -213,27 +211,24 @@ class Noise:
     def to_json(self):
         capacitor = None
         if self.capacitor is not None:
-            capacitor = {"device": self.capacitor.device, "width_um": rounded(self.capacitor.width),
-                         "length_um": rounded(self.capacitor.length), "fingers": self.capacitor.fingers}
-        return {
-            "filter": {"device": self.filter.device, "width_um": rounded(self.filter.width),
-                       "length_um": rounded(self.filter.length), "squares": rounded(self.filter.squares),
-                       "ohms": rounded(self.filter.ohms)},
+            capacitor = {"device": self.capacitor.device, "width_um": self.capacitor.width,
+                         "length_um": self.capacitor.length, "fingers": self.capacitor.fingers}
+        return rounded({
+            "filter": {"device": self.filter.device, "width_um": self.filter.width, "length_um": self.filter.length,
+                       "squares": self.filter.squares, "ohms": self.filter.ohms},
             "capacitor": capacitor,
-            "gate_capacitance_f": rounded(self.gate_capacitance),
-            "corner_hz": rounded(self.corner_frequency),
-            "time_constant_s": rounded(self.time_constant),
+            "gate_capacitance_f": self.gate_capacitance,
+            "corner_hz": self.corner_frequency,
+            "time_constant_s": self.time_constant,
             "frequency_hz": FREQUENCY,
             "margin": MARGIN,
-            "budget": {name: rounded(value) for name, value in self.budget.items()},
-            "limit": rounded(self.limit),
-            "rows": {point: {name: rounded(value) for name, value in row.items()} for point, row in self.rows.items()},
-            "stack_parts": {point: {name: rounded(value) for name, value in row.items()}
-                            for point, row in self.parts.items()},
-            "worst": {"point": self.worst[0], "total": rounded(self.worst[1])},
-            "points": {point: {name: rounded(value) for name, value in figures.items()}
-                       for point, figures in self.points.items()},
-        }
+            "budget": self.budget,
+            "limit": self.limit,
+            "rows": self.rows,
+            "stack_parts": self.parts,
+            "worst": {"point": self.worst[0], "total": self.worst[1]},
+            "points": self.points,
+        })
 
     def lines(self):
         name, _ = self.worst
@@ -491,29 +486,6 @@ def capacitor_finger(tables, array, point, voltage, context):
 
 # INPUTS
 
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def _check_array(array, points):
-    if not array.sources:
-        raise SizingError("noise: the array has no source")
-    if not array.reference or not all(isinstance(m, int) and m > 0 and isinstance(count, int) and count > 0
-                                      for m, count in array.reference.items()):
-        raise SizingError(f"noise: the reference group {array.reference!r} is not a map of unit counts to devices")
-    for source in array.sources:
-        if source.cells < 1 or source.m < 1:
-            raise SizingError(f"noise: source {source.index} has {source.cells} devices of {source.m} units")
-    for point in points:
-        current = array.unit_currents.get(point.name)
-        if not _finite(current) or current <= 0:
-            raise SizingError(f"noise: no unit current at {point.name}")
-        for source in array.sources:
-            current = source.currents.get(point.name)
-            if not _finite(current) or current <= 0:
-                raise SizingError(f"noise: source {source.index} has no current at {point.name}")
-
-
 def check_stack(spec, array, stack):
     """The stack's slices and every node voltage the analog path reads, at every point."""
     covered = [index for kind in stack.slices for index in kind.sources]
@@ -523,14 +495,14 @@ def check_stack(spec, array, stack):
     for point in spec.points:
         for what, table in (("vg", stack.gate), ("vcas", stack.vcas), ("the reference drain", stack.reference_drain),
                             ("the pfet gates of the bias", stack.bias.pfet_gate)):
-            if not _finite(table.get(point.name)) or not 0 < table[point.name] < point.vdd:
+            if not finite(table.get(point.name)) or not 0 < table[point.name] < point.vdd:
                 raise SizingError(f"noise: the stack gives no voltage of {what} at {point.name}")
         nodes = stack.nodes.get(point.name)
         if not isinstance(nodes, dict):
             raise SizingError(f"noise: the stack gives no node voltages at {point.name}")
         for source in array.sources:
             node = nodes.get(source.index)
-            if not isinstance(node, dict) or not all(_finite(node.get(name)) for name in ("drain", "tail")):
+            if not isinstance(node, dict) or not all(finite(node.get(name)) for name in ("drain", "tail")):
                 raise SizingError(f"noise: the stack gives no drain and tail voltage of source {source.index} "
                                   f"at {point.name}")
             if not 0 < node["drain"] < node["tail"] < point.vdd - spec.dc_drop:
@@ -659,7 +631,7 @@ def size_gate_filter(spec, tables, array, context, paths, vcas, log):
 
 def budget(spec, tables, array, stack, *, log=print):
     """Gate-line filter and the output noise at 1 MHz at full-scale code at every point of the spec."""
-    _check_array(array, spec.points)
+    check_array(array, spec.points, "noise")
     check_stack(spec, array, stack)
     if getattr(stack, "vcas_filter", None) is None:
         raise SizingError("noise: the stack has no vcas filter")

@@ -3,7 +3,7 @@ import time
 from pathlib import Path
 
 from witradix.size import sources as stage
-from witradix.size.design import SIZES_FORMAT, SizingError, Tables, rounded
+from witradix.size.design import SIZES_FORMAT, SizingError, Tables, extreme, rounded
 from witradix.size.spec import read
 
 
@@ -77,7 +77,7 @@ def size(spec_path, out, root=None, say=print):
                   for item in final.figures}
     stage.check_full_scale(spec, full_scale)
     plan = stage.floor(array)
-    low, high = stage.extreme(full_scale, False), stage.extreme(full_scale, True)
+    low, high = extreme(full_scale, False), extreme(full_scale, True)
     clock.done(f"{full_scale[low] * 1e3:.4f} mA ({low}) to {full_scale[high] * 1e3:.4f} mA ({high}), "
                f"{plan.area:.0f} um2")
 
@@ -89,7 +89,7 @@ def size(spec_path, out, root=None, say=print):
     if transistors > spec.max_transistors:
         raise SizingError(f"{transistors} transistors with the slices and the bias exceed the cap of "
                           f"{spec.max_transistors}")
-    low, high = stage.extreme(held, False), stage.extreme(held, True)
+    low, high = extreme(held, False), extreme(held, True)
     clock.done(f"least margin {stack.least.margin * 1e3:.1f} mV ({stack.least.point}), full scale at the stack's "
                f"drains {held[low] * 1e3:.4f} mA ({low}) to {held[high] * 1e3:.4f} mA ({high})")
 
@@ -213,7 +213,7 @@ def summary(spec, array, final, full_scale, plan, transistors, stack, noise, con
     unit = array.unit
     tt = next(item for item in final.figures if item.point.name == "tt 27 C")
     worst = stage.worst_yield(final.yields)
-    low, high = stage.extreme(full_scale, False), stage.extreme(full_scale, True)
+    low, high = extreme(full_scale, False), extreme(full_scale, True)
     lines = [
         f"unit: {spec.device} W = {unit.width:g} um, L = {unit.length:g} um at {unit.current * 1e9:.1f} nA, "
         f"gm/ID {tt.cells[1].gm_id:.1f} /V, sigma {tt.cells[1].sigma:.2%} at tt 27 C",

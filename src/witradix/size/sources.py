@@ -7,7 +7,7 @@ from witradix import redundancy
 from witradix.layout import array as generator
 from witradix.lut.table import LutError
 from witradix.model import needed, precorrected_yield
-from witradix.size.design import Array, SizingError, Source, Unit
+from witradix.size.design import Array, SizingError, Source, Unit, extreme
 
 PASSES = 6                   # fixed-point passes of the unit current against the unit count
 SCREEN_SHARE = 10            # the unit screen runs one tenth of the converters
@@ -141,15 +141,6 @@ def full_scale_at_drains(spec, tables, array, stack):
                                            f"cell of source {source.index}") for source in array.sources)
         result[point.name] = spec.reference_current * total / group
     return result
-
-
-def extreme(values, largest):
-    """The key of the largest or least value, the first named where two are equal."""
-    if not values:
-        raise SizingError("no value to pick from")
-    pick = max if largest else min
-    best = pick(values.values())
-    return next(key for key, value in values.items() if value == best)
 
 
 def check_full_scale(spec, values):

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from witradix.lut.table import LutError
-from witradix.size.design import Bias, Fet, Filter, SizingError, SliceType, VcasFilter, rounded
+from witradix.size.design import Bias, Fet, Filter, SizingError, SliceType, VcasFilter, check_array, rounded
 from witradix.size.noise import (CAP_LENGTH, MOST_FINGERS, MOST_OHMS, ROOM, analog_path, capacitor_finger,
                                  check_stack, kit_context, least_whole, size_gate_filter)
 
@@ -219,32 +219,10 @@ def _settle(step, start, what, point):
 
 # INPUTS
 
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _check_inputs(spec, tables, array):
     if not spec.points:
         raise SizingError("stack: the spec names no point")
-    if not array.sources:
-        raise SizingError("stack: the array has no source")
-    indices = [source.index for source in array.sources]
-    if len(set(indices)) != len(indices):
-        raise SizingError(f"stack: source indices {indices} repeat")
-    if not array.reference or not all(isinstance(m, int) and m > 0 and isinstance(count, int) and count > 0
-                                      for m, count in array.reference.items()):
-        raise SizingError(f"stack: the reference group {array.reference!r} is not a map of unit counts to devices")
-    for point in spec.points:
-        value = array.unit_currents.get(point.name)
-        if not _finite(value) or value <= 0:
-            raise SizingError(f"stack: no unit current at {point.name}")
-    for source in array.sources:
-        if source.cells < 1 or source.m < 1:
-            raise SizingError(f"stack: source {source.index} has {source.cells} devices of {source.m} units")
-        for point in spec.points:
-            value = source.currents.get(point.name)
-            if not _finite(value) or value <= 0:
-                raise SizingError(f"stack: source {source.index} has no current at {point.name}")
+    check_array(array, spec.points, "stack")
     if getattr(tables.stack, "body", None) is None:
         raise SizingError(f"stack: {tables.stack.path} holds no body tables, which the cascodes and switches need; "
                           "build them again with witradix lut")
