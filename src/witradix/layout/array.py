@@ -110,7 +110,7 @@ def place(spec):
         counts = defaultdict(int)
         for net in devices[m]:
             counts[net] += 1
-        odd = sum(1 for net, n in counts.items() if net != REF_DRAIN and n % 2)
+        odd = sum(1 for n in counts.values() if n % 2)
         needed = len(devices[m]) + odd % 2
         needed += needed % 2
         row_pairs = -(-needed // (2 * columns))
@@ -149,18 +149,18 @@ def place(spec):
             seen.add(mirror)
             pairs.append((key, mirror))
         ordered = [slot for pair in pairs for slot in pair]
-        nets = list(devices[m])
-        reference = [n for n in nets if n == REF_DRAIN]
         by_net = defaultdict(int)
-        for n in nets:
-            if n != REF_DRAIN:
-                by_net[n] += 1
-        # the odd device of each net pairs with another's next to the reference, so
-        # every even remainder still fills whole pairs
-        odd = [net for net, n in sorted(by_net.items(), key=lambda item: (item[1], item[0])) if n % 2]
+        for net in devices[m]:
+            by_net[net] += 1
+        reference = by_net.pop(REF_DRAIN, 0)
+        # The odd device of each net, the reference group's included, pairs with another's next to the
+        # reference, so that every even remainder fills whole pairs. An odd reference placed whole would
+        # shift every later net by one slot and break its pairs.
+        odd = [REF_DRAIN] if reference % 2 else []
+        odd += [net for net, n in sorted(by_net.items(), key=lambda item: (item[1], item[0])) if n % 2]
         if len(odd) % 2:
             odd.append(DUMMY)
-        sequence = list(reference) + odd
+        sequence = [REF_DRAIN] * (reference - reference % 2) + odd
         for net, n in sorted(by_net.items(), key=lambda item: (item[1], item[0])):
             sequence.extend([net] * (n - n % 2))
         if len(sequence) > len(ordered):
