@@ -343,149 +343,218 @@ def frame(spec):
 
 def draw(layout, spec):
     plan = frame(spec)
-    rows, taps, height = plan.rows, plan.taps, plan.island_height
     cell = layout.create_cell(spec.name)
-    length = spec.length
-    top_tap = taps[-1]
-    inner_left, inner_right = plan.inner
+    top_edge = plan.outer[3]
 
-    # IMPLANTS AND TAP ROWS
-    for row in rows:
-        # nsdm fills the band up to the psdm of the tap rows
-        below = max(tap[1] for tap in taps if tap[1] <= row.y + 1e-6)
-        above = min(tap[0] for tap in taps if tap[0] >= row.y + height - 1e-6)
+    draw_implants(cell, plan)
+    draw_tap_rows(cell, plan)
+    heads, stubs = draw_row_pairs(cell, plan, spec.length)
+    buses = bus_positions(stubs)
+    route_gate(cell, heads, plan.taps[-1], top_edge, len(buses))
+    tracks = draw_stubs(cell, stubs)
+    lowest = draw_tracks(cell, tracks, buses)
+    draw_buses(cell, buses, lowest, top_edge)
+    p.guard_ring(cell, *plan.outer)
+    draw_ports(cell, buses, top_edge)
+    return cell, plan.rows
+
+
+# ROW PAIRS
+
+def draw_implants(cell, plan):
+    """nsdm over each row pair, filling its band up to the psdm of the tap rows."""
+    for row in plan.rows:
+        below = max(tap[1] for tap in plan.taps if tap[1] <= row.y + 1e-6)
+        above = min(tap[0] for tap in plan.taps if tap[0] >= row.y + plan.island_height - 1e-6)
         p.box(cell, t.NSDM, row.x[0][0] - t.IMPLANT_ENC, below + t.IMPLANT_ENC,
               row.x[-1][1] + t.IMPLANT_ENC, above - t.IMPLANT_ENC)
-    for y1, y2 in taps:
+
+
+def draw_tap_rows(cell, plan):
+    inner_left, inner_right = plan.inner
+    for y1, y2 in plan.taps:
         p.box(cell, t.TAP, inner_left - 0.01, y1, inner_right + 0.01, y2)
         p.box(cell, t.PSDM, inner_left, y1 - t.IMPLANT_ENC, inner_right, y2 + t.IMPLANT_ENC)
         p.diff_contacts(cell, inner_left + 0.5, y1, inner_right - 0.5, y2, metal=False, tap=True)
 
-    # DEVICES
-    gate_lines = {"left": [], "right": []}
-    stubs = defaultdict(list)        # net -> [(x, y_from, track y)]
-    for row in rows:
-        y0 = row.y
-        drain_lo = (y0, y0 + DRAIN_HEIGHT)
-        gate_lo = (drain_lo[1], drain_lo[1] + length)
-        source = (gate_lo[1], gate_lo[1] + SOURCE_HEIGHT)
-        gate_hi = (source[1], source[1] + length)
-        drain_hi = (gate_hi[1], gate_hi[1] + DRAIN_HEIGHT)
-        gate_ys = (gate_lo, gate_hi)
-        drains = (drain_lo, drain_hi)
+
+def strip_spans(row, length):
+    """(y1, y2) of a row pair's strips, bottom up: drain, gate, shared source, gate, drain."""
+    spans = []
+    y = row.y
+    for height in (DRAIN_HEIGHT, length, SOURCE_HEIGHT, length, DRAIN_HEIGHT):
+        spans.append((y, y + height))
+        y += height
+    return spans
+
+
+def draw_row_pairs(cell, plan, length):
+    """Devices, vss lines and poly stripes of every row pair.
+
+    Returns the shared gate's heads by side, [(x, y)], and by net the via1 of every other drain
+    and head with the track it goes to, [(x, y, track y)].
+    """
+    inner_left, inner_right = plan.inner
+    heads = {"left": [], "right": []}
+    stubs = defaultdict(list)
+    for row in plan.rows:
+        drain_lo, gate_lo, source, gate_hi, drain_hi = strip_spans(row, length)
 
         # vss line along the shared source, ring to ring
         source_centre = (source[0] + source[1]) / 2
         vss_line = (inner_left - 0.2, source_centre - STRIP_M1, inner_right + 0.2, source_centre + STRIP_M1)
         p.box(cell, t.MET1, *vss_line)
 
-        for index, (x1, x2) in enumerate(row.x):
-            p.box(cell, t.DIFF, x1, y0, x2, drain_hi[1])
-            dummy_island = all(d.drain == DUMMY for d in row.islands[index])
-            contact_boxes = []
-            for span in (drain_lo, source, drain_hi):
-                _, m1 = p.diff_contacts(cell, x1, span[0], x2, span[1])
-                contact_boxes.append(m1)
-            if dummy_island:
-                p.box(cell, t.MET1, contact_boxes[0][0], contact_boxes[0][1], contact_boxes[2][2], contact_boxes[2][3])
-                continue
-            for half in (0, 1):
-                device = row.islands[index][half]
-                m1 = contact_boxes[0 if half == 0 else 2]
-                if device.drain == DUMMY:
-                    lo_y = min(m1[1], vss_line[1])
-                    hi_y = max(m1[3], vss_line[3])
-                    p.box(cell, t.MET1, m1[0], lo_y, m1[2], hi_y)
-                    continue
-                fraction = 0.25 if half == 0 else 0.75
-                stub_x = t.snap(x1 + (x2 - x1) * fraction)
-                stub_y = (m1[1] + m1[3]) / 2
-                p.via1(cell, stub_x, stub_y)
-                stubs[device.drain].append((stub_x, stub_y, row.tracks[(half, device.drain)]))
+        for net, stub in draw_islands(cell, row, (drain_lo, source, drain_hi), vss_line):
+            stubs[net].append(stub)
+        row_heads, row_stubs = draw_stripes(cell, row, (gate_lo, gate_hi), source_centre)
+        for side, head in row_heads:
+            heads[side].append(head)
+        for net, stub in row_stubs:
+            stubs[net].append(stub)
+    return heads, stubs
 
-        # poly stripes with cuts and heads
+
+def draw_islands(cell, row, spans, vss_line):
+    """Diffusion and contact strips of every island; returns the drain stubs as (net, (x, y, track y))."""
+    drain_lo, _, drain_hi = spans
+    stubs = []
+    for index, (x1, x2) in enumerate(row.x):
+        p.box(cell, t.DIFF, x1, drain_lo[0], x2, drain_hi[1])
+        contact_boxes = []
+        for span in spans:
+            _, m1 = p.diff_contacts(cell, x1, span[0], x2, span[1])
+            contact_boxes.append(m1)
+
+        if all(device.drain == DUMMY for device in row.islands[index]):
+            p.box(cell, t.MET1, contact_boxes[0][0], contact_boxes[0][1], contact_boxes[2][2], contact_boxes[2][3])
+            continue
+
         for half in (0, 1):
-            g1, g2 = gate_ys[half]
-            gate_centre = (g1 + g2) / 2
-            for gate, first, end, side, anchor in head_places(row, half):
-                left = row.x[first][0] - t.POLY_ENDCAP
-                right = row.x[end][1] + t.POLY_ENDCAP
-                if side == "left":
-                    head_x = row.x[anchor][0] - HEAD_OFFSET
-                    left = head_x - t.LICON_W / 2 - t.LICON_POLY_ENC_END
-                else:
-                    head_x = row.x[anchor][1] + HEAD_OFFSET
-                    right = head_x + t.LICON_W / 2 + t.LICON_POLY_ENC_END
-                p.box(cell, t.POLY, left, g1, right, g2)
-                head_x = t.snap(head_x)
-                p.poly_contact(cell, head_x, gate_centre)
-                if gate == VSS:
-                    # one solid strap to the vss line and the island edge, so that no met1 hole is left
-                    vss_y = source_centre
-                    edge = row.x[anchor][0] if side == "left" else row.x[anchor][1]
-                    p.box(cell, t.MET1, min(head_x - HEAD_PAD_WIDE, edge), min(gate_centre - HEAD_PAD, vss_y),
-                          max(head_x + HEAD_PAD_WIDE, edge), max(gate_centre + HEAD_PAD, vss_y))
-                elif gate == GATE:
-                    p.via1(cell, head_x, gate_centre)
-                    gate_lines[side].append((head_x, gate_centre))
-                else:
-                    p.via1(cell, head_x, gate_centre)
-                    stubs[gate].append((head_x, gate_centre, row.tracks[(half, gate)]))
+            device = row.islands[index][half]
+            m1 = contact_boxes[0 if half == 0 else 2]
+            if device.drain == DUMMY:
+                p.box(cell, t.MET1, m1[0], min(m1[1], vss_line[1]), m1[2], max(m1[3], vss_line[3]))
+                continue
+            fraction = 0.25 if half == 0 else 0.75
+            stub_x = t.snap(x1 + (x2 - x1) * fraction)
+            stub_y = (m1[1] + m1[3]) / 2
+            p.via1(cell, stub_x, stub_y)
+            stubs.append((device.drain, (stub_x, stub_y, row.tracks[(half, device.drain)])))
+    return stubs
 
-    # DRAIN STUBS AND TRACKS
-    nets = sorted(stubs, key=net_order)
-    bus_x = {}
-    for k, net in enumerate(nets):
-        bus_x[net] = t.snap((k - (len(nets) - 1) / 2) * TRACK_PITCH)
-    tracks = defaultdict(list)
-    for net, points in stubs.items():
-        for x, y_from, y_track in points:
-            half = STUB_WIDTH / 2
-            lo = min(y_from, y_track) - 0.075 - t.VIA1_M2_ENC_END
-            hi = max(y_from, y_track) + 0.1 + t.VIA2_M2_ENC_END
-            if y_track < y_from:
-                lo = y_track - 0.1 - t.VIA2_M2_ENC_END
-                hi = y_from + 0.075 + t.VIA1_M2_ENC_END
-            p.box(cell, t.MET2, x - half, lo, x + half, hi)
-            p.via2(cell, x, y_track)
-            tracks[(net, y_track)].append(x)
-    lowest = {}
-    for (net, y_track), xs in tracks.items():
-        xs = xs + [bus_x[net]]
-        p.box(cell, t.MET3, min(xs) - 0.25, y_track - t.M3_W / 2, max(xs) + 0.25, y_track + t.M3_W / 2)
-        p.via3(cell, bus_x[net], y_track)
-        lowest[net] = min(lowest.get(net, y_track), y_track)
 
-    # RING
-    outer = plan.outer
-    p.guard_ring(cell, *outer)
-    top_edge = outer[3]
+def draw_stripes(cell, row, gates, source_centre):
+    """Poly stripes with their heads.
 
-    # BUSES AND PORTS
-    for net, x in bus_x.items():
-        p.box(cell, t.MET4, x - t.M4_W / 2, lowest[net] - 0.2, x + t.M4_W / 2, top_edge)
-        p.pin(cell, t.MET4, net, x - t.M4_W / 2, top_edge - 0.6, x + t.M4_W / 2, top_edge)
+    Returns the shared gate's heads as (side, (x, y)) and the reference gate's as stubs,
+    (net, (x, y, track y)).
+    """
+    heads = []
+    stubs = []
+    for half in (0, 1):
+        g1, g2 = gates[half]
+        gate_centre = (g1 + g2) / 2
+        for gate, first, end, side, anchor in head_places(row, half):
+            left = row.x[first][0] - t.POLY_ENDCAP
+            right = row.x[end][1] + t.POLY_ENDCAP
+            if side == "left":
+                head_x = row.x[anchor][0] - HEAD_OFFSET
+                left = head_x - t.LICON_W / 2 - t.LICON_POLY_ENC_END
+            else:
+                head_x = row.x[anchor][1] + HEAD_OFFSET
+                right = head_x + t.LICON_W / 2 + t.LICON_POLY_ENC_END
+            p.box(cell, t.POLY, left, g1, right, g2)
+            head_x = t.snap(head_x)
+            p.poly_contact(cell, head_x, gate_centre)
 
-    # shared gate: a met2 line on each side, joined over the top tap row
+            if gate == VSS:
+                # one solid strap to the vss line and the island edge, so that no met1 hole is left
+                edge = row.x[anchor][0] if side == "left" else row.x[anchor][1]
+                p.box(cell, t.MET1, min(head_x - HEAD_PAD_WIDE, edge), min(gate_centre - HEAD_PAD, source_centre),
+                      max(head_x + HEAD_PAD_WIDE, edge), max(gate_centre + HEAD_PAD, source_centre))
+                continue
+            p.via1(cell, head_x, gate_centre)
+            if gate == GATE:
+                heads.append((side, (head_x, gate_centre)))
+            else:
+                stubs.append((gate, (head_x, gate_centre, row.tracks[(half, gate)])))
+    return heads, stubs
+
+
+# SHARED GATE
+
+def route_gate(cell, heads, top_tap, top_edge, bus_count):
+    """A met2 line on each side, joined over the top tap row, and port vg left of the drain buses."""
     join_y = (top_tap[0] + top_tap[1]) / 2
     line_x = {}
-    for side, heads in gate_lines.items():
-        if not heads:
+    for side, points in heads.items():
+        if not points:
             raise ValueError(f"no run of the shared gate reaches the {side} side")
-        xs = [h[0] for h in heads]
-        line_x[side] = min(xs) if side == "left" else max(xs)
-        x = line_x[side]
-        low = min(h[1] for h in heads) - 0.2
+        xs = [x for x, _ in points]
+        x = min(xs) if side == "left" else max(xs)
+        line_x[side] = x
+        low = min(y for _, y in points) - 0.2
         p.box(cell, t.MET2, x - 0.15, low, x + 0.15, join_y + 0.15)
-        for hx, hy in heads:
-            if abs(hx - x) > 1e-6:
-                p.box(cell, t.MET2, min(hx, x) - 0.13, hy - 0.13, max(hx, x) + 0.13, hy + 0.13)
+        for head_x, head_y in points:
+            if abs(head_x - x) > 1e-6:
+                p.box(cell, t.MET2, min(head_x, x) - 0.13, head_y - 0.13, max(head_x, x) + 0.13, head_y + 0.13)
     p.box(cell, t.MET2, line_x["left"] - 0.15, join_y - 0.15, line_x["right"] + 0.15, join_y + 0.15)
-    gate_x = t.snap(-(len(nets) + 1) / 2 * TRACK_PITCH - 1.0)
+
+    gate_x = t.snap(-(bus_count + 1) / 2 * TRACK_PITCH - 1.0)
     p.box(cell, t.MET2, gate_x - 0.15, join_y - 0.15, gate_x + 0.15, top_edge)
     p.pin(cell, t.MET2, GATE, gate_x - 0.15, top_edge - 0.6, gate_x + 0.15, top_edge)
-    p.pin(cell, t.MET1, VSS, -1.0, outer[3] - 0.32, 1.0, outer[3] - 0.09)
-    return cell, rows
+
+
+# DRAIN ROUTING
+
+def bus_positions(stubs):
+    """x of each net's met4 bus, in net order and centred on x = 0."""
+    nets = sorted(stubs, key=net_order)
+    return {net: t.snap((k - (len(nets) - 1) / 2) * TRACK_PITCH) for k, net in enumerate(nets)}
+
+
+def draw_stubs(cell, stubs):
+    """met2 from every via1 to its track, with the via2; returns the stub x on each track by (net, track y)."""
+    tracks = defaultdict(list)
+    half_width = STUB_WIDTH / 2
+    for net, points in stubs.items():
+        for x, y_from, y_track in points:
+            if y_track < y_from:
+                lo = y_track - t.VIA2_W / 2 - t.VIA2_M2_ENC_END
+                hi = y_from + t.VIA1_W / 2 + t.VIA1_M2_ENC_END
+            else:
+                lo = y_from - t.VIA1_W / 2 - t.VIA1_M2_ENC_END
+                hi = y_track + t.VIA2_W / 2 + t.VIA2_M2_ENC_END
+            p.box(cell, t.MET2, x - half_width, lo, x + half_width, hi)
+            p.via2(cell, x, y_track)
+            tracks[(net, y_track)].append(x)
+    return tracks
+
+
+def draw_tracks(cell, tracks, buses):
+    """met3 tracks out to their net's bus, with the via3; returns the lowest track of each net."""
+    lowest = {}
+    for (net, y), xs in tracks.items():
+        xs = xs + [buses[net]]
+        p.box(cell, t.MET3, min(xs) - 0.25, y - t.M3_W / 2, max(xs) + 0.25, y + t.M3_W / 2)
+        p.via3(cell, buses[net], y)
+        lowest[net] = min(lowest.get(net, y), y)
+    return lowest
+
+
+def draw_buses(cell, buses, lowest, top_edge):
+    for net, x in buses.items():
+        p.box(cell, t.MET4, x - t.M4_W / 2, lowest[net] - 0.2, x + t.M4_W / 2, top_edge)
+
+
+# PORTS
+
+def draw_ports(cell, buses, top_edge):
+    """Drain pins on the met4 buses and the vss pin on the ring's met1, all at the top edge."""
+    for net, x in buses.items():
+        p.pin(cell, t.MET4, net, x - t.M4_W / 2, top_edge - 0.6, x + t.M4_W / 2, top_edge)
+    p.pin(cell, t.MET1, VSS, -1.0, top_edge - 0.32, 1.0, top_edge - 0.09)
 
 
 def net_order(net):
