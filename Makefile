@@ -2,7 +2,8 @@ PYTHON ?= python3
 BUILD ?= build
 # the tree's own sources, so that a fault's patched copy runs its own code
 WITRADIX = PYTHONPATH=src $(PYTHON) -m witradix
-ARRAYS = $(BUILD)/gds/dac10_trial.gds
+ARRAYS = $(BUILD)/gds/dac10_trial.gds $(BUILD)/gds/dac10_array.gds
+SIZES = design/dac10/sizes.json
 CORNERS = tt,ss,ff
 SETUP = $(BUILD)/.setup
 
@@ -27,7 +28,7 @@ size:
 	$(WITRADIX) size spec/dac10.toml --out $(BUILD)/dac10
 
 layout:
-	$(WITRADIX) cells --out $(BUILD)
+	$(WITRADIX) build $(SIZES) --out $(BUILD)
 
 check-layout:
 	$(WITRADIX) check-layout $(ARRAYS)

@@ -164,10 +164,13 @@ units (71 units, mirror ratio 100.2). Every converter of 20000 (seed 1) passes a
 Full scale runs from 1.0068 mA (ff -40 C) to 1.0094 mA (ff 125 C), well inside the full_scale row of 0.85 to
 1.15 mA, because the reference group holds the array's cell types.
 
-The array's floor plan, from the layout generator's own placement without drawing, is 358 um by 307 um
-(110003 um2 against the array_area row of 120000 um2) with 34 single-unit and 6 eight-unit islands a row pair.
-It holds 1013 devices and 347 dummies. With the slices, the bias and the vcas filter's capacitor, dac10 comes to
-1646 transistors against the cap of 2500. The summed gate area of the current sources is 49810 um2.
+The array's floor plan, from the layout generator's own placement without drawing, is 358 um by 306 um
+(109752 um2 against the array_area row of 120000 um2) with 35 single-unit and 6 eight-unit islands a row pair.
+It holds 1013 devices and 351 dummies. With the slices, the bias and the vcas filter's capacitor, dac10 comes to
+1650 transistors against the cap of 2500. The summed gate area of the current sources is 49810 um2. These
+figures come from a second run of ``witradix size spec/dac10.toml`` on the tree of commit 230ab56, whose
+placement pairs the odd device of the reference group like that of any other net. Every other figure of the
+file came out as before.
 
 .. list-table:: Slices (switch and driver L = 0.15 um, cascode L = 0.25 um, fingers of 7 um)
    :header-rows: 1

@@ -1,13 +1,10 @@
 import json
-import re
 from pathlib import Path
 
 import pytest
 
+from witradix.bench import currents
 from witradix.layout import array as generator
-from witradix.lut import spice
-from witradix.lut.kit import Kit
-from witradix.size import spec as specs
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "dac10" / "sizes.json"
@@ -34,38 +31,13 @@ def array(design):
     return built, design["full_scale"]["mA"][POINT] * 1e-3
 
 
-def deck(design, built):
-    """The schematic array at tt 27 C with every drain where the stack holds it: each source's at its own
-    voltage, and the reference group's at the reference cascode's source, fed 10 uA by a loop on the gate."""
-    spec = specs.read(ROOT / design["spec"], ROOT)
-    nodes = design["stack"]["nodes_V"][POINT]
-    reference_drain = design["stack"]["reference_drain_V"][POINT]
-    netlist = generator.netlist(built)
-    ports = netlist.splitlines()[0].split()[2:]
-    lines = ["* full scale of the schematic dac10_array at tt 27 C",
-             f'.lib "{Kit(spec.kit).library}" tt', ".temp 27", ".option klu", netlist,
-             f"xarray {' '.join(ports)} dac10_array", "vss vss 0 0"]
-    for source in design["sources"]:
-        lines.append(f"v{source['net']} {source['net']} 0 {nodes[str(source['index'])]['drain']}")
-    lines += [f"iref 0 ref_d {spec.reference_current}",
-              f"vset set 0 {reference_drain}",
-              "eloop ref_g 0 ref_d set 1000",
-              "vline vg ref_g 0",
-              f".nodeset v(ref_g)={design['stack']['gate_V'][POINT]} v(ref_d)={reference_drain}",
-              ".control", "op",
-              "let full = " + " + ".join(f"-i(v{source['net']})" for source in design["sources"]),
-              "print full", "print v(ref_d)", ".endc", ".end", ""]
-    return "\n".join(lines), reference_drain
-
-
 def simulate(design, built, folder):
-    text, reference_drain = deck(design, built)
-    log = spice.run(folder, text, name="fullscale")
-    found = re.search(r"^full\s*=\s*(\S+)", log, re.MULTILINE)
-    held = re.search(r"^v\(ref_d\)\s*=\s*(\S+)", log, re.MULTILINE)
-    assert found and held, "ngspice printed no full scale"
-    assert float(held.group(1)) == pytest.approx(reference_drain, abs=2e-3)
-    return float(found.group(1))
+    """Full scale of the schematic array with every drain where the stack holds it, from the currents bench."""
+    netlist = folder / "dac10_array.spice"
+    netlist.write_text(generator.netlist(built))
+    result = currents.measure(netlist, SIZES, POINT, folder / "run", root=ROOT)
+    assert result.held[currents.STACK] == pytest.approx(design["stack"]["reference_drain_V"][POINT], abs=2e-3)
+    return result.full_scale
 
 
 @pytest.fixture(scope="module")

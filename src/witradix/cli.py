@@ -4,11 +4,16 @@ import shutil
 import sys
 
 
-def cells(args):
-    from witradix.layout.build import build_cells
+def build(args):
+    from witradix.layout.build import BuildError, build as run
 
-    for name in build_cells(args.out, args.schematics):
-        print(f"drew {name}")
+    try:
+        names = run(args.sizes, args.out, args.schematics)
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name in names:
+        print(f"built {name}")
     return 0
 
 
@@ -26,6 +31,18 @@ def check_layout(args):
         print("\n".join(result.lines()))
         failed |= not result.passed
     return 1 if failed else 0
+
+
+def currents(args):
+    from witradix.bench.currents import BenchError, measure
+
+    try:
+        result = measure(args.netlist, args.sizes, args.point, args.out)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(result.lines()))
+    return 0 if result.passed else 1
 
 
 def percent(result, count):
@@ -152,15 +169,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="witradix", description="Sizing and layout of the dac10 current-steering DAC.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    sub = commands.add_parser("cells", help="draw the central cells and write their schematics")
+    sub = commands.add_parser("build", help="schematics, netlists and layouts from the committed sizes")
+    sub.add_argument("sizes", help="committed sizes, e.g. design/dac10/sizes.json")
     sub.add_argument("--out", default="build", help="build folder (default: build)")
-    sub.add_argument("--schematics", default="xschem", help="folder of the xschem schematics (default: xschem)")
-    sub.set_defaults(run=cells)
+    sub.add_argument("--schematics", default="xschem",
+                     help="folder of the xschem templates (default: xschem)")
+    sub.set_defaults(run=build)
 
-    sub = commands.add_parser("check-layout", help="guard ring and dummy rows of an array's GDS")
+    sub = commands.add_parser("check-layout", help="guard ring, dummy rows and source centroids of an array's GDS")
     sub.add_argument("gds", nargs="+")
     sub.add_argument("--cell", help="cell to check (default: the single top cell)")
     sub.set_defaults(run=check_layout)
+
+    sub = commands.add_parser("currents", help="source currents of a dac10_array netlist against the sizing")
+    sub.add_argument("netlist", help="schematic or extracted netlist holding .subckt dac10_array")
+    sub.add_argument("--sizes", default="design/dac10/sizes.json", help="(default: design/dac10/sizes.json)")
+    sub.add_argument("--point", default="tt 27 C", help='corner and temperature (default: "tt 27 C")')
+    sub.add_argument("--out", default="build/currents", help="folder of the ngspice run (default: build/currents)")
+    sub.set_defaults(run=currents)
 
     sub = commands.add_parser("signoff", help="signoff run signoff/dac10.toml; more arguments go to signoff run")
     sub.set_defaults(run=signoff)

@@ -27,6 +27,23 @@ def rcfile():
     return path
 
 
+def fill(text, values, source="schematic"):
+    """The schematic text with properties of named instances set: values maps an instance name to
+    {property: value}. Every instance and property must be there already, so that a template that drifts
+    from the code fails here rather than netlisting its own defaults."""
+    for instance, properties in values.items():
+        found = re.search(rf"\{{name={re.escape(instance)}\n(.*?)\n\}}", text, re.DOTALL)
+        if found is None:
+            raise SchematicError(f"{source} has no instance {instance}")
+        body = found.group(1)
+        for key, value in properties.items():
+            body, count = re.subn(rf"^{re.escape(key)}=\S*$", f"{key}={value}", body, flags=re.MULTILINE)
+            if count != 1:
+                raise SchematicError(f"{source}: instance {instance} has {count} lines of {key}, not one")
+        text = text[:found.start(1)] + body + text[found.end(1):]
+    return text
+
+
 def netlist(cell: str, out_dir: Path, schematic_dir: Path | None = None) -> Path:
     source = Path(schematic_dir or SCHEMATIC_DIR) / f"{cell}.sch"
     if not source.is_file():

@@ -1,15 +1,20 @@
+import shutil
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
 
-from witradix import schematic
+from witradix import redundancy, schematic
 from witradix.layout import array, cells, tech
+from witradix.size import sources
+from witradix.size.design import SizingError, read_sizes
+from witradix.size.spec import SpecError, read as read_spec
 
-XSCHEM_CELLS = {
-    "dac10_unit": cells.draw_unit,
-    "dac10_cell8": cells.draw_cell8,
-    "dac10_slice": cells.draw_slice,
-}
+ARRAY = "dac10_array"
+
+
+class BuildError(RuntimeError):
+    pass
 
 
 def new_layout():
@@ -26,22 +31,198 @@ def write_gds(layout, cell, path):
     layout.write(str(path), options)
 
 
-def build_cells(out, schematics=None):
-    """Draw the central cells and write their schematics: out/gds/CELL.gds, out/schematic/CELL.spice."""
-    out = Path(out)
-    written = []
-    for name, draw in XSCHEM_CELLS.items():
-        layout = new_layout()
-        cell = draw(layout)
-        write_gds(layout, cell, out / "gds" / f"{name}.gds")
-        schematic.netlist(name, out / "schematic", schematics)
-        written.append(name)
+# COMMITTED SIZES
 
-    spec = array.trial_spec()
-    layout = new_layout()
-    cell, _ = array.draw(layout, spec)
-    write_gds(layout, cell, out / "gds" / f"{spec.name}.gds")
-    (out / "schematic").mkdir(parents=True, exist_ok=True)
-    (out / "schematic" / f"{spec.name}.spice").write_text(array.netlist(spec))
-    written.append(spec.name)
+def array_spec(committed):
+    """The generator's dac10_array from the committed counts and the sizing's column choice."""
+    try:
+        columns = {int(name[1:]): count for name, count in committed.data["area"]["columns"].items()}
+    except (KeyError, ValueError, AttributeError, TypeError):
+        raise BuildError(f"{committed.path}: area.columns does not map cell types to column counts") from None
+    return sources.array_spec(committed.array, columns)
+
+
+def check_counts(committed, spec):
+    """Raise BuildError unless the committed counts meet constraint (4) at every point, with the cell ratios and
+    spreads that the sizing wrote and its spread margin."""
+    types = sources.cell_types(spec)
+    by_units = {cell.units: cell for cell in types}
+    try:
+        figures = committed.data["unit"]["cells"]
+        points = [redundancy.Point(name,
+                                   current={cell.name: figures[cell.name]["ratio"][name] for cell in types},
+                                   sigma={cell.name: figures[cell.name]["sigma"][name] * spec.spread_margin
+                                          for cell in types})
+                  for name in committed.array.unit_currents]
+    except (KeyError, TypeError) as error:
+        raise BuildError(f"{committed.path}: no cell ratio or spread for {error}") from None
+    members = []
+    for source in sorted(committed.array.sources, key=lambda item: item.index):
+        if source.m not in by_units:
+            raise BuildError(f"{committed.path}: source {source.index} is built of cells of {source.m} units, "
+                             f"which {spec.path} does not list")
+        members.append(redundancy.Source(source.index, by_units[source.m], source.cells, alpha=0.0))
+    design = redundancy.Design(g=spec.g, lam=spec.lam, types=types, points=points, sources=members)
+    try:
+        redundancy.check_constraint(design)
+    except redundancy.RedundancyError as error:
+        raise BuildError(f"{committed.path}: {error}") from None
+
+
+# SCHEMATICS
+
+def _fet(fet, count=1):
+    return {"W": f"{fet.width:g}", "L": f"{fet.length:g}", "nf": fet.fingers, "mult": count}
+
+
+def filled(committed):
+    """Every xschem schematic that the sizes fill: cell name -> (template, {instance: properties})."""
+    unit = committed.array.unit
+    result = {
+        "dac10_unit": ("dac10_unit", {"M1": {"W": f"{unit.width:g}", "L": f"{unit.length:g}"}}),
+        "dac10_cell8": ("dac10_cell8", {"M1": {"W": f"{cells.CELL8_UNITS * unit.width:g}",
+                                               "L": f"{unit.length:g}"}}),
+    }
+    for kind in committed.slices:
+        result[f"dac10_{kind.name}"] = ("dac10_slice", {
+            "Mcas": _fet(kind.cascode), "Msp": _fet(kind.switch), "Msn": _fet(kind.switch),
+            "Mn1": _fet(kind.driver_n), "Mn2": _fet(kind.driver_n),
+            "Mp1": _fet(kind.driver_p), "Mp2": _fet(kind.driver_p)})
+    bias = committed.bias
+    result["dac10_bias"] = ("dac10_bias", {
+        "Mrc": _fet(committed.reference_cascode),
+        "Rg": {"L": f"{committed.gate_filter.length:g}"},
+        "Mm": _fet(bias.mirror, bias.mirror_count),
+        "Mpd": _fet(bias.pmos_diode), "Mpm": _fet(bias.pmos_mirror), "Md": _fet(bias.diode),
+        "Rc": {"L": f"{committed.vcas_filter.resistor.length:g}"},
+        "Mcap": _fet(committed.vcas_filter.capacitor)})
+    return result
+
+
+def write_schematics(committed, templates, folder):
+    """Fill the templates, write them under folder/xschem and their netlists under folder/schematic."""
+    if committed.gate_capacitor is not None:
+        raise BuildError(f"{committed.path}: the sizes hold a gate-line capacitor, which dac10_bias does not place")
+    written = []
+    for name, (template, values) in filled(committed).items():
+        source = Path(templates) / f"{template}.sch"
+        if not source.is_file():
+            raise BuildError(f"no template for {name}: {source} is missing")
+        target = folder / "xschem" / f"{name}.sch"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(schematic.fill(source.read_text(), values, str(source)))
+        schematic.netlist(name, folder / "schematic", target.parent)
+        written.append(name)
     return written
+
+
+# LAYOUTS
+
+def draw_cells(committed, templates, folder):
+    unit = committed.array.unit
+    for name, draw in (("dac10_unit", cells.draw_unit), ("dac10_cell8", cells.draw_cell8)):
+        layout = new_layout()
+        write_gds(layout, draw(layout, unit.width, unit.length), folder / "gds" / f"{name}.gds")
+
+    # the first-cut slice and trial array stay as layout probes of the generators
+    layout = new_layout()
+    write_gds(layout, cells.draw_slice(layout), folder / "gds" / "dac10_slice.gds")
+    schematic.netlist("dac10_slice", folder / "schematic", templates)
+    probes = ["dac10_slice"]
+    for spec in (array.trial_spec(), array_spec(committed)):
+        layout = new_layout()
+        cell, _ = array.draw(layout, spec)
+        write_gds(layout, cell, folder / "gds" / f"{spec.name}.gds")
+        (folder / "schematic" / f"{spec.name}.spice").write_text(array.netlist(spec))
+        probes.append(spec.name)
+    plot_floor(spec, folder / "dac10" / f"{spec.name}_floor.png")
+    return probes
+
+
+# BUILD
+
+def build(sizes, out, templates=None, root=None):
+    """Every view of dac10 that the committed sizes give, under out/gds, out/schematic and out/xschem.
+
+    The views are made in a scratch folder inside out and moved into place only when all are made. A failed
+    build also removes the views of an earlier build, so that none is taken for this one's."""
+    out = Path(out)
+    templates = Path(templates) if templates is not None else schematic.SCHEMATIC_DIR
+    out.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=".build-", dir=out))
+    try:
+        root = Path(root) if root is not None else Path.cwd()
+        try:
+            committed = read_sizes(sizes)
+            spec = read_spec(root / committed.data["spec"], root)
+        except KeyError:
+            raise BuildError(f"{sizes}: no key spec") from None
+        except (SizingError, SpecError) as error:
+            raise BuildError(str(error)) from None
+        check_counts(committed, spec)
+        names = write_schematics(committed, templates, scratch)
+        names += draw_cells(committed, templates, scratch)
+    except (BuildError, schematic.SchematicError, ValueError) as error:
+        _remove_views(out, scratch)
+        raise BuildError(str(error)) from None
+    except BaseException:
+        _remove_views(out, scratch)
+        raise
+
+    for path in sorted(scratch.rglob("*")):
+        if path.is_file():
+            target = out / path.relative_to(scratch)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            path.replace(target)
+    shutil.rmtree(scratch)
+    return names
+
+
+def _remove_views(out, scratch):
+    for folder, suffix in (("gds", ".gds"), ("schematic", ".spice"), ("xschem", ".sch"), ("dac10", "_floor.png")):
+        for path in (out / folder).glob(f"dac10*{suffix}"):
+            path.unlink()
+    shutil.rmtree(scratch, ignore_errors=True)
+
+
+# FLOOR PLAN
+
+def plot_floor(spec, path):
+    """Each device of the array as a box coloured by its net, the dummies grey, inside the guard ring's outline."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch, Rectangle
+
+    plan = array.frame(spec)
+    nets = sorted({device.drain for row in plan.rows for island in row.islands for device in island
+                   if device.drain not in (array.DUMMY, array.REF_DRAIN)}, key=array.net_order)
+    palette = plt.get_cmap("tab20")
+    colours = {net: palette(index % 20) for index, net in enumerate(nets)}
+    colours[array.REF_DRAIN] = "black"
+    colours[array.DUMMY] = "0.8"
+
+    half = (plan.island_height - array.SOURCE_HEIGHT) / 2
+    figure, axis = plt.subplots(figsize=(8, 8 * plan.height / plan.width + 0.8))
+    for row in plan.rows:
+        for (x1, x2), island in zip(row.x, row.islands):
+            for index, device in enumerate(island):
+                y = row.y + index * (half + array.SOURCE_HEIGHT)
+                axis.add_patch(Rectangle((x1, y), x2 - x1, half, color=colours[device.drain], linewidth=0))
+    x1, y1, x2, y2 = plan.outer
+    axis.add_patch(Rectangle((x1, y1), x2 - x1, y2 - y1, fill=False, edgecolor="tab:green", linewidth=1))
+    axis.set_xlim(x1 - 2, x2 + 2)
+    axis.set_ylim(y1 - 2, y2 + 2)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"{spec.name}: {plan.width:.1f} x {plan.height:.1f} um, {plan.devices} devices, "
+                   f"{plan.dummies} dummies", fontsize=9)
+    handles = [Patch(color=colours[net], label=net) for net in nets + [array.REF_DRAIN, array.DUMMY]]
+    axis.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=7, frameon=False)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path

@@ -42,9 +42,9 @@ def _ring_around(cell, extent, clearance=RING_CLEARANCE):
 
 # CURRENT SOURCES
 
-def _source_cell(layout, name, width):
+def _source_cell(layout, name, width, length):
     cell = _new_cell(layout, name)
-    device = mos(cell, 0.0, 0.0, width, UNIT_LENGTH, fingers=1, kind="n", gate_contact="top")
+    device = mos(cell, 0.0, 0.0, width, length, fingers=1, kind="n", gate_contact="top")
     ring = _ring_around(cell, device.extent)
 
     source = device.sources[0]
@@ -55,12 +55,12 @@ def _source_cell(layout, name, width):
     return cell
 
 
-def draw_unit(layout):
-    return _source_cell(layout, "dac10_unit", UNIT_WIDTH)
+def draw_unit(layout, width=UNIT_WIDTH, length=UNIT_LENGTH):
+    return _source_cell(layout, "dac10_unit", width, length)
 
 
-def draw_cell8(layout):
-    return _source_cell(layout, "dac10_cell8", CELL8_UNITS * UNIT_WIDTH)
+def draw_cell8(layout, width=UNIT_WIDTH, length=UNIT_LENGTH):
+    return _source_cell(layout, "dac10_cell8", CELL8_UNITS * width, length)
 
 
 # SOURCE SLICE

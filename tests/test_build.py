@@ -1,0 +1,238 @@
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from witradix import schematic
+from witradix.layout import array
+from witradix.layout import build as builder
+from witradix.size.design import read_sizes
+from witradix.size.spec import read as read_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "dac10" / "sizes.json"
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    names = builder.build(SIZES, out, root=ROOT)
+    return out, names
+
+
+@pytest.fixture(scope="module")
+def design():
+    return json.loads(SIZES.read_text())
+
+
+def subckt(path):
+    """Device lines of the one subcircuit in a netlist, by instance name."""
+    lines = [line for line in path.read_text().splitlines() if line and line[0] not in "*."]
+    return {line.split()[0]: line for line in lines}
+
+
+def value(line, key):
+    found = re.search(rf"\b{key}=(\S+)", line)
+    assert found, f"no {key} in {line}"
+    return float(found.group(1))
+
+
+def variant(tmp_path, edit):
+    data = json.loads(SIZES.read_text())
+    edit(data)
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+# VIEWS
+
+def test_build_writes_every_view(built, design):
+    out, names = built
+    slices = [f"dac10_{kind['name']}" for kind in design["stack"]["slices"]]
+    assert set(names) == {"dac10_unit", "dac10_cell8", "dac10_bias", "dac10_slice", "dac10_trial", "dac10_array",
+                          *slices}
+    for name in ("dac10_unit", "dac10_cell8", "dac10_slice", "dac10_trial", "dac10_array"):
+        assert (out / "gds" / f"{name}.gds").is_file()
+    for name in names:
+        assert (out / "schematic" / f"{name}.spice").is_file()
+    assert (out / "dac10" / "dac10_array_floor.png").stat().st_size > 0
+    assert not list(out.glob(".build-*"))
+
+
+def test_array_netlist_has_each_source_with_its_cell_count(built, design):
+    out, _ = built
+    lines = subckt(out / "schematic" / "dac10_array.spice")
+    unit = design["unit"]
+    for source in design["sources"]:
+        line = lines[f"X{source['net']}"]
+        assert line.split()[1] == source["net"]
+        assert value(line, "m") == source["cells"]
+        assert value(line, "W") == pytest.approx(source["m"] * unit["W_um"])
+        assert value(line, "L") == pytest.approx(unit["L_um"])
+    for name, count in design["reference"]["cells"].items():
+        assert value(lines[f"Xref{name[1:]}"], "m") == count
+
+
+def test_unit_and_cell_schematics_carry_the_committed_unit(built, design):
+    out, _ = built
+    unit = design["unit"]
+    for name, units in (("dac10_unit", 1), ("dac10_cell8", 8)):
+        line = subckt(out / "schematic" / f"{name}.spice")["XM1"]
+        assert value(line, "W") == pytest.approx(units * unit["W_um"])
+        assert value(line, "L") == pytest.approx(unit["L_um"])
+
+
+def test_unit_layout_has_the_committed_length(built, design):
+    out, _ = built
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / "dac10_unit.gds"))
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    gate = (poly & diff).merged().bbox()
+    assert sorted([gate.width() * layout.dbu, gate.height() * layout.dbu]) == \
+        pytest.approx(sorted([design["unit"]["L_um"], design["unit"]["W_um"]]))
+
+
+def test_slice_schematics_carry_each_slice_type(built, design):
+    out, _ = built
+    for kind in design["stack"]["slices"]:
+        lines = subckt(out / "schematic" / f"dac10_{kind['name']}.spice")
+        for instance, part in (("XMcas", "cascode"), ("XMsp", "switch"), ("XMsn", "switch"),
+                               ("XMn1", "driver_n"), ("XMn2", "driver_n"), ("XMp1", "driver_p"),
+                               ("XMp2", "driver_p")):
+            fet = kind[part]
+            assert value(lines[instance], "W") == pytest.approx(fet["width_um"]), (kind["name"], instance)
+            assert value(lines[instance], "L") == pytest.approx(fet["length_um"])
+            assert value(lines[instance], "nf") == fet["fingers"]
+
+
+def test_bias_schematic_carries_the_branches_and_filters(built, design):
+    out, _ = built
+    lines = subckt(out / "schematic" / "dac10_bias.spice")
+    stack, noise = design["stack"], design["noise"]
+    assert value(lines["XRg"], "L") == pytest.approx(noise["filter"]["length_um"])
+    assert value(lines["XRc"], "L") == pytest.approx(stack["vcas_filter"]["resistor"]["length_um"])
+    assert value(lines["XMm"], "m") == stack["bias"]["mirror_count"]
+    assert value(lines["XMcap"], "nf") == stack["vcas_filter"]["capacitor"]["fingers"]
+    assert value(lines["XMrc"], "W") == pytest.approx(stack["reference_cascode"]["width_um"])
+    # the reference cascode sits between iref and the reference group's drain, on the unfiltered line
+    assert lines["XMrc"].split()[1:4] == ["iref", "vcas", "ref_d"]
+    assert sorted(lines["XRg"].split()[1:3]) == ["iref", "vg"]
+    assert sorted(lines["XRc"].split()[1:3]) == ["vcas", "vcasf"]
+
+
+# REFUSALS
+
+def assert_nothing_left(out):
+    for folder in ("gds", "schematic", "xschem"):
+        assert not list((out / folder).glob("dac10*")) if (out / folder).exists() else True
+    assert not list(out.glob(".build-*"))
+
+
+def test_missing_sizes_fail_and_leave_nothing(tmp_path):
+    out = tmp_path / "out"
+    with pytest.raises(builder.BuildError, match="nothing.json: no sizes file"):
+        builder.build(tmp_path / "nothing.json", out, root=ROOT)
+    assert_nothing_left(out)
+
+
+def test_garbled_sizes_fail(tmp_path):
+    with pytest.raises(builder.BuildError, match="size_sizes_garbled.json: not a JSON file"):
+        builder.build(CASES / "size_sizes_garbled.json", tmp_path / "out", root=ROOT)
+
+
+def test_a_failed_build_removes_an_earlier_one(tmp_path, built):
+    out = tmp_path / "out"
+    (out / "gds").mkdir(parents=True)
+    stale = out / "gds" / "dac10_array.gds"
+    stale.write_bytes((built[0] / "gds" / "dac10_array.gds").read_bytes())
+    with pytest.raises(builder.BuildError):
+        builder.build(CASES / "size_sizes_garbled.json", out, root=ROOT)
+    assert not stale.exists()
+
+
+def test_a_missing_template_instance_fails(tmp_path):
+    templates = tmp_path / "xschem"
+    templates.mkdir()
+    for source in schematic.SCHEMATIC_DIR.glob("*.sch"):
+        (templates / source.name).write_text(source.read_text())
+    text = (templates / "dac10_bias.sch").read_text()
+    (templates / "dac10_bias.sch").write_text(text.replace("{name=Rc\n", "{name=Rx\n"))
+    with pytest.raises(builder.BuildError, match="has no instance Rc"):
+        builder.build(SIZES, tmp_path / "out", templates, root=ROOT)
+    assert_nothing_left(tmp_path / "out")
+
+
+def test_fill_refuses_a_missing_property():
+    text = "C {sym} 0 0 0 0 {name=M1\nW=7\nnf=1\n}\n"
+    assert schematic.fill(text, {"M1": {"W": "14"}}) == text.replace("W=7", "W=14")
+    with pytest.raises(schematic.SchematicError, match="0 lines of L"):
+        schematic.fill(text, {"M1": {"L": "1"}})
+
+
+# CONSTRAINT (4)
+
+def cells_allowed(index):
+    """The most cells source index can hold with every other count as committed, by constraint (4)."""
+    committed = read_sizes(SIZES)
+    spec = read_spec(ROOT / committed.data["spec"], ROOT)
+    source = next(item for item in committed.array.sources if item.index == index)
+    committed_cells = source.cells
+    cells = committed_cells
+    while True:
+        source.cells = cells + 1
+        try:
+            builder.check_counts(committed, spec)
+        except builder.BuildError:
+            break
+        cells += 1
+    source.cells = committed_cells
+    return cells
+
+
+@pytest.mark.parametrize("index", [5, 9])
+def test_a_source_one_cell_past_constraint_4_is_refused(tmp_path, index):
+    allowed = cells_allowed(index)
+    committed = next(item for item in json.loads(SIZES.read_text())["sources"] if item["index"] == index)
+    assert committed["cells"] <= allowed
+
+    def resized(cells):
+        def edit(data):
+            source = next(item for item in data["sources"] if item["index"] == index)
+            source["cells"], source["units"] = cells, cells * source["m"]
+        return variant(tmp_path, edit)
+
+    inside = read_sizes(resized(allowed))
+    builder.check_counts(inside, read_spec(ROOT / inside.data["spec"], ROOT))
+    with pytest.raises(builder.BuildError, match=rf"source {index} \(.*breaks constraint \(4\)"):
+        builder.build(resized(allowed + 1), tmp_path / "past", root=ROOT)
+    assert_nothing_left(tmp_path / "past")
+
+
+def test_cli_names_the_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "witradix", "build", str(tmp_path / "none.json"),
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True,
+                            env={"PYTHONPATH": str(ROOT / "src"), "PATH": "", "HOME": str(tmp_path)})
+    assert result.returncode == 2
+    assert "none.json: no sizes file" in result.stderr
+
+
+def test_every_array_device_lies_in_the_widest_bin(built):
+    """Finding R1: every gate of dac10_array, the reference group and the dummies included, is a unit or wider."""
+    out, _ = built
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / "dac10_array.gds"))
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    widths = [max(gate.bbox().width(), gate.bbox().height()) * layout.dbu for gate in (poly & diff).merged().each()]
+    plan = array.frame(builder.array_spec(read_sizes(SIZES)))
+    assert len(widths) == plan.devices + plan.dummies
+    assert min(widths) >= 7.0 - 1e-6
