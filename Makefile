@@ -32,6 +32,7 @@ layout:
 
 check-layout:
 	$(WITRADIX) check-layout $(ARRAYS)
+	$(WITRADIX) strips $(SIZES)
 
 pytest:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests

@@ -45,6 +45,27 @@ def currents(args):
     return 0 if result.passed else 1
 
 
+def strips(args):
+    from witradix.check.strips import StripError, check, sheet_resistance
+    from witradix.layout import array
+    from witradix.layout.build import BuildError, array_spec, committed_design
+    from witradix.size.design import SizingError, read_sizes
+    from witradix.size.spec import SpecError, read
+
+    try:
+        committed = read_sizes(args.sizes)
+        spec = read(committed.data.get("spec", ""), None)
+        result = check(array.frame(array_spec(committed)), committed_design(committed, spec),
+                       committed.array.unit_currents, {point.name: point.temp for point in spec.points},
+                       sheet_resistance(spec.kit))
+    except (StripError, BuildError, SizingError, SpecError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print("STRIPS ERROR")
+        return 2
+    print("\n".join(result.lines()))
+    return 0 if result.passed else 1
+
+
 def percent(result, count):
     return f"{100 * result.fraction(count):.3f} %"
 
@@ -187,6 +208,10 @@ def main(argv=None):
     sub.add_argument("--point", default="tt 27 C", help='corner and temperature (default: "tt 27 C")')
     sub.add_argument("--out", default="build/currents", help="folder of the ngspice run (default: build/currents)")
     sub.set_defaults(run=currents)
+
+    sub = commands.add_parser("strips", help="constraint (4) with the drop along the array's vss strips")
+    sub.add_argument("sizes", help="committed sizes, e.g. design/dac10/sizes.json")
+    sub.set_defaults(run=strips)
 
     sub = commands.add_parser("signoff", help="signoff run signoff/dac10.toml; more arguments go to signoff run")
     sub.set_defaults(run=signoff)

@@ -42,9 +42,9 @@ def array_spec(committed):
     return sources.array_spec(committed.array, columns)
 
 
-def check_counts(committed, spec):
-    """Raise BuildError unless the committed counts meet constraint (4) at every point, with the cell ratios and
-    spreads that the sizing wrote and its spread margin."""
+def committed_design(committed, spec):
+    """The committed counts as a redundancy design, with the cell ratios and spreads that the sizing wrote and
+    its spread margin."""
     types = sources.cell_types(spec)
     by_units = {cell.units: cell for cell in types}
     try:
@@ -62,9 +62,13 @@ def check_counts(committed, spec):
             raise BuildError(f"{committed.path}: source {source.index} is built of cells of {source.m} units, "
                              f"which {spec.path} does not list")
         members.append(redundancy.Source(source.index, by_units[source.m], source.cells, alpha=0.0))
-    design = redundancy.Design(g=spec.g, lam=spec.lam, types=types, points=points, sources=members)
+    return redundancy.Design(g=spec.g, lam=spec.lam, types=types, points=points, sources=members)
+
+
+def check_counts(committed, spec):
+    """Raise BuildError unless the committed counts meet constraint (4) at every point."""
     try:
-        redundancy.check_constraint(design)
+        redundancy.check_constraint(committed_design(committed, spec))
     except redundancy.RedundancyError as error:
         raise BuildError(f"{committed.path}: {error}") from None
 
