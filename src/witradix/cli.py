@@ -54,10 +54,17 @@ def strips(args):
 
     try:
         committed = read_sizes(args.sizes)
-        spec = read(committed.data.get("spec", ""), None)
-        result = check(array.frame(array_spec(committed)), committed_design(committed, spec),
-                       committed.array.unit_currents, {point.name: point.temp for point in spec.points},
-                       sheet_resistance(spec.kit))
+        if "spec" not in committed.data:
+            raise SizingError(f"{args.sizes}: no key spec")
+        spec = read(committed.data["spec"], None)
+        layout = array_spec(committed)
+        plan = array.frame(layout)
+        straps = array.strap_boxes(plan, layout.unit_width)
+        result = check(plan, committed_design(committed, spec), committed.array.unit_currents,
+                       {point.name: point.temp for point in spec.points},
+                       {"strip": sheet_resistance(1, spec.kit),
+                        "strap": 1 / (1 / sheet_resistance(4, spec.kit) + 1 / sheet_resistance(5, spec.kit))},
+                       (straps["left"], straps["right"]))
     except (StripError, BuildError, SizingError, SpecError) as error:
         print(f"error: {error}", file=sys.stderr)
         print("STRIPS ERROR")

@@ -21,6 +21,9 @@ TAP_HEIGHT = 0.41
 TAP_GAP = 0.27               # island to tap row (difftap.3); nsdm is drawn out to the psdm
 ZONE = 1.0                   # dummy column to the inner edge of the ring
 TRACK_PITCH = 0.7            # via bumps on met3 and met4 need more than width plus space
+STACK_PITCH = 1.0            # via stacks from the ring's met1 up to a vss strap
+STACK_LINE = 0.4             # met1 to met3 lines under the via stacks
+STRAP_VIA_ROWS = 5.0         # um between the rows of via4 that join a strap's met4 and met5
 STUB_WIDTH = 0.3
 
 
@@ -355,7 +358,8 @@ def draw(layout, spec):
     lowest = draw_tracks(cell, tracks, buses)
     draw_buses(cell, buses, lowest, top_edge)
     p.guard_ring(cell, *plan.outer)
-    draw_ports(cell, buses, top_edge)
+    straps = draw_vss_straps(cell, plan, spec.unit_width)
+    draw_ports(cell, buses, top_edge, straps["left"])
     return cell, plan.rows
 
 
@@ -550,11 +554,67 @@ def draw_buses(cell, buses, lowest, top_edge):
 
 # PORTS
 
-def draw_ports(cell, buses, top_edge):
-    """Drain pins on the met4 buses and the vss pin on the ring's met1, all at the top edge."""
+def draw_ports(cell, buses, top_edge, strap):
+    """Drain pins on the met4 buses and the vss pin on the left strap, all at the top edge."""
     for net, x in buses.items():
         p.pin(cell, t.MET4, net, x - t.M4_W / 2, top_edge - 0.6, x + t.M4_W / 2, top_edge)
-    p.pin(cell, t.MET1, VSS, -1.0, top_edge - 0.32, 1.0, top_edge - 0.09)
+    p.pin(cell, t.MET4, VSS, strap[0], top_edge - 0.6, strap[2], top_edge)
+
+
+# VSS STRAPS
+
+def strap_boxes(plan, unit_width):
+    """The met4 vss strap over each side: the ring, the dummy zone and the outermost dummy column."""
+    x1, y1, x2, y2 = plan.outer
+    reach = plan.inner[0] + ZONE + unit_width - x1
+    return {"left": (x1, y1, x1 + reach, y2), "right": (x2 - reach, y1, x2, y2)}
+
+
+def draw_vss_straps(cell, plan, unit_width):
+    """Each row pair's vss strip ends on the ring, whose met1 is too narrow to carry the array's current to one
+    pin. Via stacks every STACK_PITCH along the left and right sides of the ring lift the current onto a wide
+    strap of met4 and met5 on each side, which the block ties to vss at its top and bottom ends.
+
+    The straps' own drop along y sets a bow that point symmetry does not cancel, because the reference group
+    sits in the middle rows and the largest sources in the outer ones, so both metals carry it."""
+    straps = strap_boxes(plan, unit_width)
+    _, y1, _, y2 = plan.outer
+    half_ring = p.RING_WIDTH / 2
+    count = int((y2 - y1 - 2 * p.RING_WIDTH - 2 * STACK_LINE) // STACK_PITCH) + 1
+    start = (y1 + y2) / 2 - (count - 1) * STACK_PITCH / 2
+    for side, strap in straps.items():
+        x = strap[0] + half_ring if side == "left" else strap[2] - half_ring
+        x = t.snap(x)
+        ys = [t.snap(start + k * STACK_PITCH) for k in range(count)]
+        # a solid line on each metal, so that no via pad leaves a slot against a strip's end
+        for layer in (t.MET1, t.MET2, t.MET3):
+            p.box(cell, layer, x - STACK_LINE / 2, ys[0] - STACK_LINE, x + STACK_LINE / 2, ys[-1] + STACK_LINE)
+        for y in ys:
+            p.via1(cell, x, y)
+            p.via2(cell, x, y)
+            p.via3(cell, x, y)
+        p.box(cell, t.MET4, *strap)
+        p.box(cell, t.MET5, *strap)
+        draw_via4_grid(cell, strap)
+    return straps
+
+
+def draw_via4_grid(cell, box):
+    """Rows of via4 across a met4 and met5 box, STRAP_VIA_ROWS apart."""
+    x1, y1, x2, y2 = box
+    margin = t.VIA4_M5_ENC
+    pitch = t.VIA4_W + t.VIA4_SPACE
+    columns = int((x2 - x1 - 2 * margin - t.VIA4_W) // pitch) + 1
+    rows = int((y2 - y1 - 2 * margin - t.VIA4_W) // STRAP_VIA_ROWS) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"a vss strap of {x2 - x1:.2f} x {y2 - y1:.2f} um holds no via4")
+    first_x = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    first_y = (y1 + y2) / 2 - (rows - 1) * STRAP_VIA_ROWS / 2
+    half = t.VIA4_W / 2
+    for row in range(rows):
+        for column in range(columns):
+            x, y = t.snap(first_x + column * pitch), t.snap(first_y + row * STRAP_VIA_ROWS)
+            p.box(cell, t.VIA4, x - half, y - half, x + half, y + half)
 
 
 def net_order(net):
