@@ -236,3 +236,25 @@ def test_every_array_device_lies_in_the_widest_bin(built):
     plan = array.frame(builder.array_spec(read_sizes(SIZES)))
     assert len(widths) == plan.devices + plan.dummies
     assert min(widths) >= 7.0 - 1e-6
+
+
+def test_a_later_build_leaves_no_view_of_an_earlier_one(tmp_path):
+    """A slice type that a later build no longer has must not stay behind as if it were built."""
+    out = tmp_path / "out"
+    (out / "schematic").mkdir(parents=True)
+    stale = out / "schematic" / "dac10_slice7.spice"
+    stale.write_text("* an earlier build's view\n")
+    builder.build(SIZES, out, root=ROOT)
+    assert not stale.exists()
+    assert (out / "schematic" / "dac10_slice6.spice").is_file()
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda kinds: kinds[-1]["sources"].append(0), "repeated \\[0\\]"),
+    (lambda kinds: kinds[-1]["sources"].clear(), "holds no source"),
+    (lambda kinds: kinds[0]["sources"].remove(3), "missing \\[3\\]"),
+])
+def test_slice_types_must_hold_every_source_once(tmp_path, edit, words):
+    sizes = variant(tmp_path, lambda data: edit(data["stack"]["slices"]))
+    with pytest.raises(builder.BuildError, match=words):
+        builder.build(sizes, tmp_path / "out", root=ROOT)

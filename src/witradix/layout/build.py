@@ -73,6 +73,21 @@ def check_counts(committed, spec):
         raise BuildError(f"{committed.path}: {error}") from None
 
 
+def check_slices(committed):
+    """Raise BuildError unless the slice types hold every source exactly once."""
+    held = [index for kind in committed.slices for index in kind.sources]
+    indices = sorted(source.index for source in committed.array.sources)
+    for kind in committed.slices:
+        if not kind.sources:
+            raise BuildError(f"{committed.path}: slice type {kind.name} holds no source")
+    if sorted(held) != indices:
+        missing = sorted(set(indices) - set(held))
+        repeated = sorted({index for index in held if held.count(index) > 1})
+        extra = sorted(set(held) - set(indices))
+        raise BuildError(f"{committed.path}: the slice types must hold every source once (missing {missing}, "
+                         f"repeated {repeated}, unknown {extra})")
+
+
 # SCHEMATICS
 
 def _fet(fet, count=1):
@@ -148,8 +163,9 @@ def draw_cells(committed, templates, folder):
 def build(sizes, out, templates=None, root=None):
     """Every view of dac10 that the committed sizes give, under out/gds, out/schematic and out/xschem.
 
-    The views are made in a scratch folder inside out and moved into place only when all are made. A failed
-    build also removes the views of an earlier build, so that none is taken for this one's."""
+    The views are made in a scratch folder inside out and moved into place only when all are made, and the
+    views of an earlier build are removed first, whether this one succeeds or fails, so that none is taken for
+    this one's."""
     out = Path(out)
     templates = Path(templates) if templates is not None else schematic.SCHEMATIC_DIR
     out.mkdir(parents=True, exist_ok=True)
@@ -164,6 +180,7 @@ def build(sizes, out, templates=None, root=None):
         except (SizingError, SpecError) as error:
             raise BuildError(str(error)) from None
         check_counts(committed, spec)
+        check_slices(committed)
         names = write_schematics(committed, templates, scratch)
         names += draw_cells(committed, templates, scratch)
     except (BuildError, schematic.SchematicError, ValueError) as error:
@@ -173,6 +190,7 @@ def build(sizes, out, templates=None, root=None):
         _remove_views(out, scratch)
         raise
 
+    _remove_views(out)
     for path in sorted(scratch.rglob("*")):
         if path.is_file():
             target = out / path.relative_to(scratch)
@@ -182,11 +200,12 @@ def build(sizes, out, templates=None, root=None):
     return names
 
 
-def _remove_views(out, scratch):
+def _remove_views(out, scratch=None):
     for folder, suffix in (("gds", ".gds"), ("schematic", ".spice"), ("xschem", ".sch"), ("dac10", "_floor.png")):
         for path in (out / folder).glob(f"dac10*{suffix}"):
             path.unlink()
-    shutil.rmtree(scratch, ignore_errors=True)
+    if scratch is not None:
+        shutil.rmtree(scratch, ignore_errors=True)
 
 
 # FLOOR PLAN
