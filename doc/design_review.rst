@@ -42,7 +42,8 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        full_scale row (*witradix architecture*, "Sources and cells" and "Bias and noise").
      - Now, in part, by ``tests/test_layout.py::test_current_source_devices_in_widest_bin``. Every
        current-source device the array generator draws, the reference group included, must be at least 7 um
-       wide.
+       wide. ``tests/test_build.py::test_every_array_device_lies_in_the_widest_bin`` holds the drawn
+       dac10_array of the committed sizes to the same bound.
 
        The ratio tables of ``witradix lut`` give the current of 4 and 8-unit cells of the 7 um unit at all nine
        points. At L = 0.5 um and 0.15 uA they are 1.0013 to 1.0614 (*Device lookup tables*, "The unit cell").
@@ -119,8 +120,12 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
      - Now, in part. ``witradix size`` writes build/dac10/sizes.json only, and signoff/dac10.toml lists
        design/dac10/sizes.json as a ``[[rebuilt]]`` view against it, which ``signoff run`` compares.
 
-       Later, by ``witradix build``, which reads only the committed file, and by the double_mid_source fault.
-       Neither is built yet, and both stay on signoff/pending.
+       Now, by ``witradix build``, which reads only the committed file and is what ``make layout`` runs.
+       ``tests/test_build.py`` builds from the committed file into a scratch folder.
+
+       Later, by the double_mid_source fault, not planted yet and kept on signoff/pending. Note that
+       ``witradix build`` refuses counts that break constraint (4), and doubling a source from 7 up breaks it
+       at that source, so the fault cannot rebuild through ``witradix build`` as the plan words it.
    * - R6
      - If ``make test`` calls ``make``, the sign-off runs twice. The review puts that at about 87 minutes
        against the budget of 60.
@@ -253,3 +258,71 @@ These held in the reviewer's decks:
   cannot lift iref above vdd. A power-up bench must limit the reference in that way.
 - 1574 transistors against the cap of 2500 (1646 with the vcas filter of S1), and an array of 110003 um2
   against the row of 120000 um2.
+
+Review of the array
+-------------------
+
+The drawn dac10_array departs from the plan in its vss return. The plan took the guard ring as the ground of
+the row pairs' vss strips, but the ring's met1 is 0.23 um wide and would carry the whole 1 mA to one pin, so
+the array gained vss straps of met4 and met5 on its left and right sides (*Layout*, "Wire resistance"). The
+array, its build and its checks had the same kind of review as the plan, by one reviewer who had no part in
+them. The reviewer built the views from design/dac10/sizes.json, ran the layout check and ``witradix strips``,
+solved the vss and drain networks again on their own, and ran small ngspice decks on the kit (one row of 8-unit
+cells with its gate poly as a resistor chain at 1 MHz, and source 12's slice with its cells as distributed poly
+lines in a transient), one run at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - The shared gate's own poly adds noise that nothing in the sign-off sees, because the kit's models set
+       rgatemod = 0 and Magic does not extract the poly over a channel. Each row's gate stripe was one poly run
+       contacted at one end, 16.4 kohm for a row of 8-unit cells. In the reviewer's deck of one such row at
+       1 MHz the poly added 1.55 pA/rtHz at tt 27 C (1.57 by gm x sqrt(4kT R / 3)). Over the 156 runs the
+       formula gives 16.8 to 20.4 pA/rtHz, which would take the output noise to 31.6 to 32.6 pA/rtHz against
+       the noise row of 40.
+     - medium
+     - Contact every run of the shared gate at both ends, which takes its poly noise to R / 12.
+     - Now, in part. The generator puts a head at every end of a run whose met2 jumper crosses only islands
+       that are dummies in both rows, which holds at both ends for 144 of the 156 runs of dac10_array; the other
+       12 lie beside the reference group or beside half-filled islands. By the same formula that is about
+       10 pA/rtHz. No check computes this contributor yet, and the row dac10:spec:noise on signoff/pending names it.
+   * - A2
+     - The 8-unit cells of each source sit in bands of rows (source 12 alone in the outer row pairs, the
+       reference group in the middle), so point symmetry cancels a linear gradient but not a bowl. With a bowl
+       of b (dy / Y)^2, source 12 moves by 0.57 b against the reference group, and constraint (4) fails from
+       b = 0.45 % (source 12, ss -40 C). Through the project's Fig. 4 and Fig. 6 model (4000 converters,
+       seed 1) a bowl of 1.5 % left a yield of 93.8 % at tt 27 C and 57.9 % at ss -40 C. The centroid check
+       compares first moments only and passes this placement.
+     - medium
+     - Deal the pairs of 8-unit cells to the sources in proportion across the bands, and add a second-moment
+       term to the layout check against the margin that constraint (4) leaves.
+     - Not built. The floor plan's track bands would grow with more nets a row pair, so the area has to be
+       found again. witradix:check:centroid stays on signoff/pending with this reason.
+   * - A3
+     - A successful ``witradix build`` left an earlier build's extra views in place (a dac10_slice7 schematic
+       beside the new views), and a slice type with no source was accepted.
+     - low
+     - Remove the earlier views on success too, and refuse slice types that do not hold every source once.
+     - Now, by ``witradix build`` and ``tests/test_build.py::test_a_later_build_leaves_no_view_of_an_earlier_one``
+       and ``test_slice_types_must_hold_every_source_once``.
+
+These held in the reviewer's work:
+
+- The centroids agree with *Layout* exactly, and the built floor plan is the one in that note.
+- ``witradix strips`` passes with source 4 at 0.018 single units, which is the sizing's own margin for it. An
+  independent solve of the vss network gave the same result whether the block ties all four strap ends, the
+  top ends only, the left strap only or the labelled pin alone (0.015 units, with rises up to 1.18 mV).
+- The met4 drain buses drop up to 12.1 mV at source 12's farthest cell (7.3 mV on average), which lowers the
+  larger sources slightly against the smaller ones. That adds 4.7 units of margin to source 12 in constraint
+  (4), and the headroom margin stays above 0.12 V.
+- The gate line settles as before with its poly resistance in place (2.70 ns against 3.02 ns at ss 125 C for
+  source 12's slice), and the unit drain moves by 0.5 to 0.7 mV on a step.
+- The vss strips' thermal noise is 2.5 to 2.8 pA/rtHz, negligible when added in power.
+- A bound of 3 pitches is 23.4 um in x, which costs source 4 0.023 % at a linear gradient of 1 %/mm.

@@ -123,7 +123,8 @@ def test_full_scale_is_the_sum_of_the_sources(measured, design):
 
 def test_schematic_netlist_is_counted(built):
     netlist = currents.read_netlist(built / "dac10_array.spice")
-    assert (netlist.devices, netlist.nodes, netlist.resistors, netlist.capacitors) == (15, 17, 0, 0)
+    counted = (netlist.devices, netlist.dummies, netlist.nodes, netlist.resistors, netlist.capacitors)
+    assert counted == (1013, 0, 17, 0, 0)
     assert netlist.ports[:2] == ["src0", "src1"] and netlist.ports[-4:] == list(currents.PORTS)
 
 

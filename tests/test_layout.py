@@ -94,3 +94,22 @@ def test_refuses_a_row_too_small_for_its_devices():
     spec = array.ArraySpec("crowded", [array.Source("src0", 4, 1)], reference={1: 2}, columns={})
     with pytest.raises(ValueError, match="column count"):
         array.place(spec)
+
+
+def gate_heads(islands, half=0):
+    row = array.RowPair(1, [[array.Device(lower, array.GATE if lower != array.DUMMY else array.VSS),
+                             array.Device(upper, array.GATE if upper != array.DUMMY else array.VSS)]
+                            for lower, upper in islands])
+    return sorted(side for gate, _, _, side, _ in array.head_places(row, half) if gate == array.GATE)
+
+
+def test_a_shared_gate_run_is_contacted_at_both_ends_past_whole_dummies():
+    d = array.DUMMY
+    assert gate_heads([(d, d), ("src1", "src1"), ("src1", "src1"), (d, d)]) == ["left", "right"]
+
+
+def test_no_second_head_crosses_an_island_with_a_real_device_in_the_other_row():
+    """The other row's drain stub may reach across the jumper, so the far end keeps no head."""
+    d = array.DUMMY
+    assert gate_heads([(d, d), ("src1", "src1"), (d, "src2"), (d, d)]) == ["left"]
+    assert gate_heads([(d, d), (d, "src2"), ("src1", "src1"), (d, d)]) == ["right"]

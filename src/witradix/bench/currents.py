@@ -1,5 +1,4 @@
 import math
-import re
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
@@ -12,6 +11,8 @@ from witradix.size.design import read_sizes
 CELL = "dac10_array"
 AGREE = 0.01                 # simulated over sized cell ratio, either way
 HELD = 1e-3                  # V, largest error of the reference loop on ref_d
+GATE = 0.1                   # V, largest distance of vg from the sizing's gate voltage
+SWEEP_ROWS = 5               # points of the deck's dc sweep
 PORTS = ("ref_d", "ref_g", "vg", "vss")
 STACK, UNIT = "stack", "unit"
 
@@ -26,10 +27,12 @@ class BenchError(ValueError):
 class Netlist:
     path: Path
     ports: list
-    devices: int             # X and M lines
+    devices: int             # X and M lines, each m times
+    dummies: int             # devices with every terminal on one net
     resistors: int
     capacitors: int
     nodes: int
+    nets: int                # nodes joined through resistors
 
 
 TWO_TERMINALS = {"r": "resistors", "c": "capacitors", "l": None, "d": None, "v": None, "i": None}
@@ -67,6 +70,40 @@ def terminals(fields):
     return None
 
 
+class Nets:
+    """Nodes joined through resistors, so that the pieces of an extracted wire count as one net."""
+
+    def __init__(self, nodes):
+        self.parent = {node: node for node in nodes}
+
+    def add(self, nodes):
+        for node in nodes:
+            self.parent.setdefault(node, node)
+
+    def find(self, node):
+        root = node
+        while self.parent[root] != root:
+            root = self.parent[root]
+        while self.parent[node] != root:
+            self.parent[node], node = root, self.parent[node]
+        return root
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+    def count(self):
+        return len({self.find(node) for node in self.parent})
+
+
+def multiplier(fields):
+    values = [item.split("=", 1)[1] for item in fields if item.lower().startswith("m=")]
+    if not values:
+        return 1
+    if len(values) > 1 or not values[0].isdigit() or int(values[0]) < 1:
+        return None
+    return int(values[0])
+
+
 def read_netlist(path, cell=CELL):
     """The subcircuit cell of a SPICE file, counted: a missing, unreadable or unparsed netlist is an error."""
     path = Path(path)
@@ -95,8 +132,9 @@ def read_netlist(path, cell=CELL):
     else:
         raise BenchError(f"{path}: subcircuit {cell} has no .ends")
 
-    counts = {"devices": 0, "resistors": 0, "capacitors": 0}
-    nodes = set(ports)
+    counts = {"resistors": 0, "capacitors": 0}
+    nets = Nets(ports)
+    devices = []
     for number, line in body:
         fields = line.split()
         if fields[0].startswith("."):
@@ -104,15 +142,22 @@ def read_netlist(path, cell=CELL):
         found = terminals(fields)
         if found is None:
             raise BenchError(f"{path}:{number}: cannot read the line '{line[:60]}'")
-        nodes.update(found)
+        nets.add(found)
         letter = fields[0][0].lower()
         if letter in ("x", "m"):
-            counts["devices"] += 1
-        elif TWO_TERMINALS.get(letter):
+            count = multiplier(fields)
+            if count is None:
+                raise BenchError(f"{path}:{number}: cannot read the m of '{line[:60]}'")
+            devices.append((count, found))
+        elif letter == "r":
+            nets.join(*found)
+        if TWO_TERMINALS.get(letter):
             counts[TWO_TERMINALS[letter]] += 1
-    if counts["devices"] == 0:
+    if not devices:
         raise BenchError(f"{path}: subcircuit {cell} holds no device")
-    return Netlist(path, ports, nodes=len(nodes), **counts)
+    dummies = sum(count for count, found in devices if len({nets.find(node) for node in found}) == 1)
+    return Netlist(path, ports, sum(count for count, _ in devices), dummies, nodes=len(nets.parent),
+                   nets=nets.count(), **counts)
 
 
 # BENCH
@@ -153,6 +198,7 @@ class Currents:
     reference_drain: float   # V, the stack's point
     unit_drain: float        # V
     held: dict               # point of the bench -> V on ref_d
+    gate: dict               # point of the bench -> V on vg
     sources: list
     full_scale: float        # A, sum at the stack's point
     sized_full_scale: float  # A
@@ -164,19 +210,19 @@ class Currents:
 
     def lines(self):
         netlist = self.netlist
-        out = [f"netlist {netlist.path}: {netlist.devices} devices, {netlist.nodes} nodes, "
-               f"{netlist.resistors} resistors, {netlist.capacitors} capacitors",
+        out = [f"netlist {netlist.path}: {netlist.devices} devices ({netlist.dummies} dummies), {netlist.nets} nets "
+               f"of {netlist.nodes} nodes, {netlist.resistors} resistors, {netlist.capacitors} capacitors",
                f"sizes {self.sizes} at {self.point}, {self.reference_current * 1e6:g} uA into "
                f"{self.reference_units} reference units",
                f"drains at the stack's nodes, ref_d {self.held[STACK]:.4f} V "
-               f"(reference drain {self.reference_drain:g} V)",
+               f"(reference drain {self.reference_drain:g} V), vg {self.gate[STACK]:.4f} V",
                f"{'net':<7}{'units':>7}{'cells':>7}{'drain V':>9}{'I uA':>11}{'ratio':>9}"]
         for source in self.sources:
             out.append(f"{source.net:<7}{source.units:>7}{source.cells:>7}{source.drain:>9.4f}"
                        f"{source.current * 1e6:>11.4f}{source.ratio:>9.4f}")
         out.append(f"full scale {self.full_scale * 1e3:.4f} mA, sizing {self.sized_full_scale * 1e3:g} mA, "
                    f"{100 * (self.full_scale / self.sized_full_scale - 1):+.2f} %")
-        out.append(f"every drain at {self.unit_drain:g} V, ref_d {self.held[UNIT]:.4f} V")
+        out.append(f"every drain at {self.unit_drain:g} V, ref_d {self.held[UNIT]:.4f} V, vg {self.gate[UNIT]:.4f} V")
         for ratio in self.ratios:
             verdict = "agrees" if ratio.agrees else "DISAGREES"
             out.append(f"m{ratio.m} ratio {ratio.simulated:.4f}, sizing {ratio.sized:g}, "
@@ -202,10 +248,10 @@ def include(netlist, sources, figures):
              f'.include "{netlist.path.resolve()}"',
              f"xarray {' '.join(netlist.ports)} {CELL}"]
     for source in sources:
-        lines.append(f"v{source.net} {source.net} 0 "
-                     f"{{unit_drain + at_stack * ({number(source.drain)} - unit_drain)}}")
+        lines.append(f"v{source.net} {source.net} hold_{source.net} {{unit_drain}}")
+        lines.append(f"ehold_{source.net} hold_{source.net} 0 at 0 {number(source.drain - figures['unit_drain'])}")
     lines.append(f".nodeset v(ref_g)={number(figures['gate'])} v(ref_d)={number(figures['reference_drain'])}")
-    lines.append(".save " + " ".join([f"i(v{source.net})" for source in sources] + ["v(ref_d)"]))
+    lines.append(".save " + " ".join([f"i(v{source.net})" for source in sources] + ["v(ref_d)", "v(vg)"]))
     return "\n".join(lines) + "\n"
 
 
@@ -213,28 +259,25 @@ def branch(source):
     return f"v{source.net}#branch".lower()
 
 
-def printed(log, sources):
-    """The saved values of both points, by point; a point or a value that ngspice did not print is an error."""
-    markers = list(re.finditer(r"^operating point (\w+)\s*$", log, re.MULTILINE))
-    if [marker.group(1) for marker in markers] != [STACK, UNIT]:
-        raise BenchError("ngspice did not print both operating points")
-    values = {}
-    for marker, end in zip(markers, markers[1:] + [None]):
-        part = log[marker.end():end.start() if end else len(log)]
-        found = {}
-        for match in re.finditer(r"^(\S+)\s*=\s*(\S+)\s*$", part, re.MULTILINE):
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"ngspice printed {match.group(0).strip()!r}, not a number") from None
-        names = [branch(source) for source in sources] + ["ref_d"]
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise BenchError(f"ngspice printed no {', '.join(missing)} at the {marker.group(1)} point")
-        if not all(math.isfinite(found[name]) for name in names):
-            raise BenchError(f"ngspice printed a value that is not finite at the {marker.group(1)} point")
-        values[marker.group(1)] = found
-    return values
+def swept(folder, sources):
+    """Saved values at both ends of the deck's sweep, by point; a missing vector or row is an error."""
+    path = Path(folder) / "currents.txt"
+    if not path.is_file():
+        raise BenchError(f"{path}: ngspice wrote no such file")
+    header = path.read_text().split("\n", 1)[0].split()
+    names = [branch(source) for source in sources] + ["ref_d", "vg"]
+    missing = [name for name in names if name not in header[1:]]
+    if missing:
+        raise BenchError(f"{path}: ngspice wrote no {', '.join(missing)}")
+    try:
+        table = spice.read_table(path, header[1:], SWEEP_ROWS)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    if table[0, 0] != 0 or table[-1, 0] != 1:
+        raise BenchError(f"{path}: the sweep runs from {table[0, 0]:g} to {table[-1, 0]:g}, not from 0 to 1")
+    column = {name: header.index(name) for name in names}
+    return {point: {name: float(table[row, index]) for name, index in column.items()}
+            for point, row in ((UNIT, 0), (STACK, -1))}
 
 
 def sized_figures(sizes, point, root):
@@ -285,13 +328,20 @@ def measure(netlist, sizes, point, folder, root=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "array.inc").write_text(include(read, sources, figures))
+    (folder / "currents.txt").unlink(missing_ok=True)
     deck = resources.files("witradix.bench").joinpath("currents.sp").read_text()
-    values = printed(spice.run(folder, deck, name="currents"), sources)
+    spice.run(folder, deck, name="currents")
+    values = swept(folder, sources)
 
     held = {name: values[name]["ref_d"] for name in (STACK, UNIT)}
+    gate = {name: values[name]["vg"] for name in (STACK, UNIT)}
     for name, target in ((STACK, figures["reference_drain"]), (UNIT, figures["unit_drain"])):
         if abs(held[name] - target) > HELD:
             raise BenchError(f"the loop left ref_d at {held[name]:.4f} V, not {target:g} V, at the {name} point")
+        if abs(gate[name] - figures["gate"]) > GATE:
+            raise BenchError(f"vg settled at {gate[name]:.4f} V at the {name} point, {GATE:g} V or more from the "
+                             f"sizing's {figures['gate']:g} V, so the loop found an operating point other than "
+                             "the mirror's")
 
     per_unit = figures["reference_current"] / figures["reference_units"]
     for source in sources:
@@ -307,5 +357,5 @@ def measure(netlist, sizes, point, folder, root=None):
         raise BenchError(f"{netlist}: the single-unit sources carry no current at the unit drain")
     ratios = [CellRatio(m, unit_mean(m) / unit_mean(1), sized) for m, sized in figures["ratios"].items()]
     return Currents(read, str(sizes), point, figures["reference_current"], figures["reference_units"],
-                    figures["reference_drain"], figures["unit_drain"], held, sources,
+                    figures["reference_drain"], figures["unit_drain"], held, gate, sources,
                     sum(source.current for source in sources), figures["full_scale"], ratios)

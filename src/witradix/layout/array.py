@@ -237,14 +237,19 @@ def head_places(row, half):
         elif gate == VSS and end == last:
             heads.append((gate, first, end, "right", end))
         elif gate == GATE:
-            # a met2 jumper crosses dummies to the gate line, which only dummies leave room for
+            # A met2 jumper crosses dummies to the gate line, which only dummies leave room for. Heads go at
+            # every end whose jumper crosses only islands that are dummies in both rows, because the other
+            # row's drain stubs can reach across a jumper, and a run fed from both ends has a quarter of the
+            # poly noise. A run with no such end keeps one head on a side that is free in its own row.
             gates = [island[half].gate for island in row.islands]
-            if all(g == VSS for g in gates[:first]):
-                heads.append((gate, first, end, "left", first))
-            elif all(g == VSS for g in gates[end + 1:]):
-                heads.append((gate, first, end, "right", end))
-            else:
+            beyond = {"left": range(0, first), "right": range(end + 1, len(row.islands))}
+            free = [side for side in ("left", "right") if all(gates[index] == VSS for index in beyond[side])]
+            if not free:
                 raise ValueError("a run of the shared gate has other gates on both sides")
+            clear = [side for side in free
+                     if all(device.drain == DUMMY for index in beyond[side] for device in row.islands[index])]
+            sides = clear or free[:1]
+            heads.extend((gate, first, end, side, first if side == "left" else end) for side in sides)
         else:
             # inner gaps belong to the islands on both sides, so take one no end run needs
             if first - 1 >= 1 and ("gap", first - 1) not in taken:
