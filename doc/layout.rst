@@ -170,7 +170,7 @@ pair, a dummy row pair above and below, and the slots that the point-symmetric p
 columns dominate because the 8-unit cells take 74 row pairs of 6 islands. Wider rows of cells would need fewer
 of them but give a larger area (sizing note, "The chosen design").
 
-.. list-table:: Sign-off of dac10_array (``signoff run signoff/dac10.toml --only drc,lvs,pex`` on RUN)
+.. list-table:: Sign-off of dac10_array (``signoff run signoff/dac10.toml`` in ``.ci/run`` on a fresh clone of commit fed081f)
    :header-rows: 1
 
    * - check
@@ -191,7 +191,7 @@ The units run in weak inversion, where a source that sits dV above vss loses abo
 (3.9 % a millivolt at 27 C). The drop along the vss return therefore matters more than its size suggests.
 
 Magic's resistance extraction of dac10_array took 2623 s in ``signoff run signoff/dac10.toml --only
-drc,lvs,pex`` (the array of commit 230ab56, before the straps), against 8 minutes for all of DRC, LVS and
+drc,lvs,pex`` (the array drawn from commit b912a08, before the placement fix and the straps), against 8 minutes for all of DRC, LVS and
 extraction in the CI budget. The array is therefore signed off with parasitics = "c", and the item stays on
 signoff/pending as witradix:tool:pex_rc_dac10_array. dac10_trial, drawn by the same generator, is extracted
 with "rc" in every run (17 s).

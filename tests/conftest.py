@@ -24,3 +24,24 @@ def small_array(tmp_path_factory):
     cell, rows = array.draw(layout, small_spec())
     path = write(layout, cell, tmp_path_factory.mktemp("array") / "small_array.gds")
     return path, rows
+
+
+def edited(source, target, edit):
+    """A copy of the GDS with one edit applied to its flattened top cell."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    layout.flatten(top.cell_index(), -1, True)
+    edit(layout, top)
+    layout.write(str(target))
+    return target
+
+
+def gate_boxes(path):
+    """Every channel of a GDS as a box in um, diffusion under poly."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.POLY)))
+    diffusion = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.DIFF)))
+    return [gate.bbox().to_dtype(layout.dbu) for gate in (poly & diffusion).merged().each()]

@@ -4,9 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
+from conftest import gate_boxes
 from witradix import schematic
 from witradix.layout import array
 from witradix.layout import build as builder
@@ -90,14 +90,9 @@ def test_unit_and_cell_schematics_carry_the_committed_unit(built, design):
 
 def test_unit_layout_has_the_committed_length(built, design):
     out, _ = built
-    layout = kdb.Layout()
-    layout.read(str(out / "gds" / "dac10_unit.gds"))
-    top = layout.top_cell()
-    poly = kdb.Region(top.begin_shapes_rec(layout.layer(66, 20)))
-    diff = kdb.Region(top.begin_shapes_rec(layout.layer(65, 20)))
-    gate = (poly & diff).merged().bbox()
-    assert sorted([gate.width() * layout.dbu, gate.height() * layout.dbu]) == \
-        pytest.approx(sorted([design["unit"]["L_um"], design["unit"]["W_um"]]))
+    gate, = gate_boxes(out / "gds" / "dac10_unit.gds")
+    assert sorted([gate.width(), gate.height()]) == pytest.approx(sorted([design["unit"]["L_um"],
+                                                                          design["unit"]["W_um"]]))
 
 
 def test_slice_schematics_carry_each_slice_type(built, design):
@@ -227,12 +222,7 @@ def test_cli_names_the_missing_file(tmp_path):
 def test_every_array_device_lies_in_the_widest_bin(built):
     """Finding R1: every gate of dac10_array, the reference group and the dummies included, is a unit or wider."""
     out, _ = built
-    layout = kdb.Layout()
-    layout.read(str(out / "gds" / "dac10_array.gds"))
-    top = layout.top_cell()
-    poly = kdb.Region(top.begin_shapes_rec(layout.layer(66, 20)))
-    diff = kdb.Region(top.begin_shapes_rec(layout.layer(65, 20)))
-    widths = [max(gate.bbox().width(), gate.bbox().height()) * layout.dbu for gate in (poly & diff).merged().each()]
+    widths = [max(gate.width(), gate.height()) for gate in gate_boxes(out / "gds" / "dac10_array.gds")]
     plan = array.frame(builder.array_spec(read_sizes(SIZES)))
     assert len(widths) == plan.devices + plan.dummies
     assert min(widths) >= 7.0 - 1e-6

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import write
+from conftest import edited, write
 from witradix.check.layout import (CENTROID_BOUND, Gate, LayoutCheckError, centroid_problems, centroids, check,
                                    pitches, source_devices, unit_width, worst)
 from witradix.layout import array, tech
@@ -150,16 +150,6 @@ def centroid_array(tmp_path_factory):
     layout.dbu = tech.DBU
     cell, rows = array.draw(layout, spec)
     return write(layout, cell, tmp_path_factory.mktemp("centroid") / "centroid_array.gds"), rows, spec
-
-
-def edited(source, target, edit):
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cell()
-    layout.flatten(top.cell_index(), -1, True)
-    edit(layout, top)
-    layout.write(str(target))
-    return target
 
 
 def disconnect(rows, spec, net, keep):

@@ -4,20 +4,10 @@ import sys
 import klayout.db as kdb
 import pytest
 
+from conftest import edited
 from witradix.check.layout import LayoutCheckError, check
 from witradix.layout import tech
 from witradix.layout.primitives import RING_WIDTH
-
-
-def edited(source, target, edit):
-    """A copy of the GDS with one edit applied to its flattened top cell."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cell()
-    layout.flatten(top.cell_index(), -1, True)
-    edit(layout, top)
-    layout.write(str(target))
-    return target
 
 
 def replace(layout, top, layer, region):
