@@ -223,8 +223,152 @@ the sign of most sources' change relative to the reference (all changes within 0
 the extracted source voltages put through exp(-dV / UT) gave the right sign for every source and 1.03 to 1.89
 times the extracted change.
 
-Layout check
-------------
+Source currents
+~~~~~~~~~~~~~~~
+
+``witradix currents NETLIST`` loads a netlist of dac10_array into one ngspice run at tt 27 C and takes two
+operating points. In the first, every source drain is held at its cascode's source voltage from the sizes and
+10 uA flows into the reference group, whose drain an ideal loop on its gate holds at the reference cascode's
+source. Each source's current is printed over its units times the reference group's per-unit current
+(10 uA / 71). In the second every drain is held at 0.3 V, where the lookup tables were read, and the per-unit
+current of the 8-unit sources over that of the single-unit sources must agree with the sizing's cell ratio
+within 1 %. ``tests/test_currents.py`` runs it on the schematic netlist.
+
+By hand, with the cell ratio r = 1.026 at tt 27 C, a single unit carries 71 / (7 + 64 r) = 0.977 of a
+reference unit and an 8-unit cell r times that, 1.0025. The table below gives the runs of
+``witradix currents`` on the schematic netlist of ``witradix build`` and on Magic's c and rc netlists of
+``signoff extract`` (commit 487931d, the vss network of today's array). The small sources sit above the hand
+figure because their drains are held higher, up to 0.33 V against the reference group's 0.17 V.
+
+.. list-table:: Source currents over units times 10 uA / 71 at tt 27 C (``witradix currents``; the schematic and c netlists give the same figures)
+   :header-rows: 1
+
+   * - net
+     - units
+     - hand
+     - schematic and c
+     - rc
+     - rc over c, %
+     - strips model, %
+   * - src0
+     - 1
+     - 0.977
+     - 1.0161
+     - 1.0131
+     - -0.28
+     - +0.11
+   * - src1
+     - 2
+     - 0.977
+     - 1.0112
+     - 1.0082
+     - -0.32
+     - +0.12
+   * - src2
+     - 4
+     - 0.977
+     - 1.0062
+     - 1.0033
+     - -0.28
+     - +0.13
+   * - src3
+     - 8
+     - 0.977
+     - 1.0008
+     - 0.9981
+     - -0.26
+     - +0.15
+   * - src4
+     - 16
+     - 0.977
+     - 0.9949
+     - 0.9929
+     - -0.21
+     - +0.24
+   * - src5
+     - 31
+     - 0.977
+     - 0.9887
+     - 0.9886
+     - -0.01
+     - +0.52
+   * - src6
+     - 62
+     - 0.977
+     - 0.9811
+     - 0.9794
+     - -0.17
+     - +0.29
+   * - src7
+     - 112
+     - 1.0025
+     - 1.0078
+     - 1.0091
+     - +0.13
+     - +0.28
+   * - src8
+     - 224
+     - 1.0025
+     - 1.0041
+     - 1.0048
+     - +0.07
+     - +0.16
+   * - src9
+     - 448
+     - 1.0025
+     - 1.0039
+     - 1.0046
+     - +0.07
+     - +0.24
+   * - src10
+     - 888
+     - 1.0025
+     - 1.0049
+     - 1.0051
+     - +0.03
+     - +0.22
+   * - src11
+     - 1776
+     - 1.0025
+     - 1.0044
+     - 1.0040
+     - -0.04
+     - +0.23
+   * - src12
+     - 3544
+     - 1.0025
+     - 1.0044
+     - 1.0038
+     - -0.06
+     - +0.32
+
+.. list-table:: Totals of the same runs
+   :header-rows: 1
+
+   * - figure
+     - schematic and c
+     - rc
+     - sizing
+   * - full scale, mA
+     - 1.0064
+     - 1.0061
+     - 1.007
+   * - 8-unit cell ratio, every drain at 0.3 V
+     - 1.0264
+     - 1.0282
+     - 1.026
+
+The rc netlist holds 553740 resistors on 9152 nodes, and its run took 1702 s against 11.5 s for the c netlist.
+The wire resistance moves full scale by 0.03 % and each source by 0.32 % or less against the reference
+group, so every 8-unit cell ratio stays within 1 % of the sizing's (+0.22 %). The strips model puts the
+sources 0.11 % to 0.52 % above the reference group, the extraction puts the small ones up to 0.32 % below it.
+The difference lies in the reference group, 64 of whose 71 units are 8-unit cells, where the extraction
+understates the strips' drop as described above. Both stay well inside the margins of constraint (4) that
+``witradix strips`` holds.
+
+The same command on the rc netlist of the array before the straps (the array drawn from commit b912a08,
+517546 resistors) gave a full scale of 6.69 mA, 6.6 times the sizing's, because the reference group in the
+middle rows sat higher above vss than the sources nearest the single vss pin.
 
 ``witradix check-layout`` reads the GDS of an array and fails unless:
 
