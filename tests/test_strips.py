@@ -52,7 +52,7 @@ def test_one_island_in_the_middle_sees_a_quarter_of_the_strip():
     plan = one_row([(-3.5, 3.5)])
     current = 1e-5
     rises = strips.row_rises(plan, {1: current}, SHEETS)
-    length = 100.0 + 2 * strips.STRIP_OVERHANG
+    length = 100.0 + 2 * array.STRIP_OVERHANG
     half = SHEET * (length / 2) / (2 * array.STRIP_M1)
     assert rises[(0, 0)] == pytest.approx(2 * current * half / 2, rel=1e-9)
 
@@ -72,7 +72,7 @@ def test_many_islands_approach_the_distributed_strip():
     count = 101
     pitch = 100.0 / count
     islands = [(-50 + pitch * (k + 0.5) - 0.1, -50 + pitch * (k + 0.5) + 0.1) for k in range(count)]
-    plan = one_row(islands, inner=(-50.0 + strips.STRIP_OVERHANG, 50.0 - strips.STRIP_OVERHANG))
+    plan = one_row(islands, inner=(-50.0 + array.STRIP_OVERHANG, 50.0 - array.STRIP_OVERHANG))
     current = 1e-7
     rises = strips.row_rises(plan, {1: current}, SHEETS)
     total = 2 * current * count

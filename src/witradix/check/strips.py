@@ -10,7 +10,6 @@ from witradix import redundancy
 from witradix.layout import array
 
 BOLTZMANN_OVER_Q = 8.617333e-5   # V/K
-STRIP_OVERHANG = 0.2             # um of vss strip beyond the dummy zone on each side, into the ring
 
 
 class StripError(ValueError):
@@ -64,7 +63,7 @@ def row_rises(plan, currents, sheets, straps=None):
     strips end on the straps, which are held at 0 V at their top and bottom ends; without, the strips end on an
     ideal ring."""
     width = 2 * array.STRIP_M1
-    left, right = plan.inner[0] - STRIP_OVERHANG, plan.inner[1] + STRIP_OVERHANG
+    left, right = plan.inner[0] - array.STRIP_OVERHANG, plan.inner[1] + array.STRIP_OVERHANG
     strips = {}
     for row_index, row in enumerate(plan.rows):
         taps = []
@@ -171,7 +170,7 @@ def check(plan, design, unit_currents, temps, sheets, straps=None):
     names = [point.name for point in design.points]
     if not names or set(names) - set(unit_currents) or set(names) - set(temps):
         raise StripError("the design's points have no unit current or temperature")
-    result = Result(sheets, plan.inner[1] - plan.inner[0] + 2 * STRIP_OVERHANG, straps)
+    result = Result(sheets, plan.inner[1] - plan.inner[0] + 2 * array.STRIP_OVERHANG, straps)
     for point in design.points:
         currents = {cell.units: unit_currents[point.name] * cell.units * design.ratio(cell, point)
                     for cell in design.types}

@@ -25,6 +25,7 @@ STACK_PITCH = 1.0            # via stacks from the ring's met1 up to a vss strap
 STACK_LINE = 0.4             # met1 to met3 lines under the via stacks
 STRAP_VIA_ROWS = 5.0         # um between the rows of via4 that join a strap's met4 and met5
 STUB_WIDTH = 0.3
+STRIP_OVERHANG = 0.2         # vss strip beyond the dummy zone on each side, onto the ring
 
 
 @dataclass
@@ -411,7 +412,8 @@ def draw_row_pairs(cell, plan, length):
 
         # vss line along the shared source, ring to ring
         source_centre = (source[0] + source[1]) / 2
-        vss_line = (inner_left - 0.2, source_centre - STRIP_M1, inner_right + 0.2, source_centre + STRIP_M1)
+        vss_line = (inner_left - STRIP_OVERHANG, source_centre - STRIP_M1, inner_right + STRIP_OVERHANG,
+                    source_centre + STRIP_M1)
         p.box(cell, t.MET1, *vss_line)
 
         for net, stub in draw_islands(cell, row, (drain_lo, source, drain_hi), vss_line):

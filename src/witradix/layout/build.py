@@ -10,8 +10,6 @@ from witradix.size import sources
 from witradix.size.design import SizingError, read_sizes
 from witradix.size.spec import SpecError, read as read_spec
 
-ARRAY = "dac10_array"
-
 
 class BuildError(RuntimeError):
     pass
