@@ -3,20 +3,12 @@ from collections import Counter, defaultdict
 import klayout.db as kdb
 import pytest
 
-from witradix.layout import array, tech
+from conftest import gate_boxes
+from witradix.layout import array
 
 
 def gate_widths(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.DIFF)))
-    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.POLY)))
-    widths = []
-    for gate in (diff & poly).merged().each():
-        box = gate.bbox()
-        widths.append(max(box.width(), box.height()) * layout.dbu)
-    return widths
+    return [max(box.width(), box.height()) for box in gate_boxes(path)]
 
 
 def test_current_source_devices_in_widest_bin(small_array):
