@@ -199,8 +199,9 @@ with "rc" in every run (17 s).
 A one-off comparison on the rc and c netlists of dac10_trial (commit ba54bf9, tt 27 C, every drain at 0.3 V,
 10 uA into the reference group) showed that the ring's own met1 carried the strips' current to the single vss
 pin with a drop of about 1.3 mV, more than ten times the strips' 40 to 120 uV. Scaled to dac10_array (1 mA
-through the same 0.23 um ring) that is 40 to 90 mV, which would starve the outer rows. The vss straps of met4
-and met5 were added for this reason. On the trial with the straps (commit 487931d less a met1 line that DRC
+through the same 0.23 um ring) that is 40 to 90 mV. Most of such a rise is common to every row and the reference
+group follows it, but what differs from row to row was enough to move the sources by percents (below). The vss
+straps of met4 and met5 were added for this reason. On the trial with the straps (commit 487931d less a met1 line that DRC
 needed, with the straps held at both ends), the strap drop fell to about 1 uV and the ring's met1 at the strip
 ends sat 14 to 19 uV above the straps in every row, so it largely cancels against the reference group.
 
@@ -367,8 +368,13 @@ understates the strips' drop as described above. Both stay well inside the margi
 ``witradix strips`` holds.
 
 The same command on the rc netlist of the array before the straps (the array drawn from commit b912a08,
-517546 resistors) gave a full scale of 6.69 mA, 6.6 times the sizing's, because the reference group in the
-middle rows sat higher above vss than the sources nearest the single vss pin.
+517546 resistors) shows why they were added. With every drain at 0.3 V it moved the sources by -2.6 % to
++4.1 % against the c netlist (source 12 +4.1 %) and gave an 8-unit cell ratio of 1.0502, 2.4 % over the
+sizing's, which the command fails. Its stack point could not be measured: the sweep toward the stack's drains
+jumped to a second solution of the wired array, with vg near 2 V and the reference group in triode, which the
+bench refuses because vg left the sizing's gate voltage by more than 0.1 V. A solution of that kind, taken by
+an earlier form of the deck that lacked this guard, had printed a full scale of 6.69 mA; it is not a figure of
+the array.
 
 ``witradix check-layout`` reads the GDS of an array and fails unless:
 

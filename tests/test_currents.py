@@ -14,9 +14,9 @@ SIZES = ROOT / "design" / "dac10" / "sizes.json"
 CASES = ROOT / "tests" / "cases"
 POINT = "tt 27 C"
 
-# Every source drain lies above the reference drain (0.17 to 0.33 V against 0.169 V), and a higher drain carries
-# more, so a source may exceed its hand figure by the 5 % that 0.16 V of drain gives an L = 1 um unit. Below it,
-# only the 1 % that the sized cell ratio may be off is allowed.
+# Every source drain lies above the reference drain (0.17 to 0.33 V against 0.169 V) and a higher drain carries
+# more, so a source may exceed its hand figure by up to 5 % (src0, 0.16 V above, is 4 % over). It may fall short
+# only by about the 1 % that the sized cell ratio is allowed to be off.
 HAND_ABOVE = 0.05
 HAND_BELOW = 0.01
 
@@ -71,7 +71,7 @@ def test_agreement_ends_at_one_percent_either_way(simulated, agree):
     assert currents.agrees(simulated, 1.0) is agree
 
 
-# POINT A AGAINST THE HAND CALCULATION
+# STACK POINT AGAINST A HAND CALCULATION
 
 def hand(design, swapped=False):
     """Ratio of a single unit and of an 8-unit cell when 10 uA splits over 7 single units and 8 cells of 8."""
@@ -123,14 +123,81 @@ def test_full_scale_is_the_sum_of_the_sources(measured, design):
 
 def test_schematic_netlist_is_counted(built):
     netlist = currents.read_netlist(built / "dac10_array.spice")
-    counted = (netlist.devices, netlist.dummies, netlist.nodes, netlist.resistors, netlist.capacitors)
-    assert counted == (1013, 0, 17, 0, 0)
+    counted = (netlist.devices, netlist.dummies, netlist.nets, netlist.nodes, netlist.resistors, netlist.capacitors)
+    assert counted == (1013, 0, 17, 17, 0, 0)
     assert netlist.ports[:2] == ["src0", "src1"] and netlist.ports[-4:] == list(currents.PORTS)
 
 
 def test_garbled_netlist_is_refused():
     with pytest.raises(currents.BenchError, match="no .ends"):
         currents.read_netlist(CASES / "currents_garbled.spice")
+
+
+def test_nets_join_the_pieces_of_a_wire_and_find_the_dummies(tmp_path):
+    netlist = tmp_path / "wired.spice"
+    netlist.write_text("\n".join([
+        ".subckt dac10_array d g s",
+        "X1 d__1 g s__1 s__2 sky130_fd_pr__nfet_01v8 w=7 l=1 m=2",
+        "X2 s__3 s g s__2 sky130_fd_pr__nfet_01v8 w=7 l=1",
+        "X3 s__1 s__3 s__2 s sky130_fd_pr__nfet_01v8 w=7 l=1",
+        "R1 d d__1 10", "R2 s s__1 10", "R3 s__2 s__1 10", "R4 s__3 s__2 1e9", "C1 d s 1f", ".ends", ""]))
+    counted = currents.read_netlist(netlist)
+    assert (counted.devices, counted.dummies, counted.nets, counted.nodes) == (4, 1, 3, 7)
+    assert (counted.resistors, counted.capacitors) == (4, 1)
+
+
+# SWEEP
+
+def sweep_sources():
+    return [currents.SourceCurrent(f"src{index}", 1, 1, 0.3) for index in range(13)]
+
+
+def test_sweep_gives_the_unit_point_first_and_the_stack_point_last(tmp_path):
+    (tmp_path / "currents.txt").write_text((CASES / "currents_sweep_good.txt").read_text())
+    values = currents.swept(tmp_path, sweep_sources())
+    assert values[currents.UNIT]["ref_d"] == pytest.approx(0.300474426)
+    assert values[currents.UNIT]["vg"] == pytest.approx(0.474425712)
+    assert values[currents.STACK]["ref_d"] == pytest.approx(0.16937539)
+    assert values[currents.STACK]["vsrc0#branch"] == pytest.approx(-1.43115593e-07)
+
+
+@pytest.mark.parametrize("case, says", [("truncated", "4 rows where 5"), ("no_vg", "wrote no vg"),
+                                        ("reversed", "not from 0 to 1")])
+def test_a_bad_sweep_is_refused(tmp_path, case, says):
+    (tmp_path / "currents.txt").write_text((CASES / f"currents_sweep_{case}.txt").read_text())
+    with pytest.raises(currents.BenchError, match=says):
+        currents.swept(tmp_path, sweep_sources())
+
+
+def test_a_sweep_that_was_not_written_is_refused(tmp_path):
+    with pytest.raises(currents.BenchError, match="wrote no such file"):
+        currents.swept(tmp_path, sweep_sources())
+
+
+FIGURES = {"reference_drain": 0.17, "unit_drain": 0.3, "gate": 0.48}
+
+
+def loop(ref_d_error=0.0, vg_error=0.0):
+    return {currents.STACK: {"ref_d": 0.17 + ref_d_error, "vg": 0.48 + vg_error},
+            currents.UNIT: {"ref_d": 0.3, "vg": 0.48}}
+
+
+@pytest.mark.parametrize("error, within", [(0.0009, True), (0.0011, False), (-0.0009, True), (-0.0011, False)])
+def test_the_loop_must_hold_ref_d_within_a_millivolt(error, within):
+    if within:
+        currents.settled(loop(ref_d_error=error), FIGURES)
+    else:
+        with pytest.raises(currents.BenchError, match="left ref_d"):
+            currents.settled(loop(ref_d_error=error), FIGURES)
+
+
+@pytest.mark.parametrize("error, within", [(0.099, True), (0.101, False), (-0.099, True), (-0.101, False)])
+def test_vg_must_settle_near_the_sizing_gate_voltage(error, within):
+    if within:
+        currents.settled(loop(vg_error=error), FIGURES)
+    else:
+        with pytest.raises(currents.BenchError, match="other than the mirror's"):
+            currents.settled(loop(vg_error=error), FIGURES)
 
 
 # COMMAND

@@ -280,6 +280,20 @@ def swept(folder, sources):
             for point, row in ((UNIT, 0), (STACK, -1))}
 
 
+def settled(values, figures):
+    """ref_d and vg at both points, once the loop is seen to hold ref_d with vg near the sizing's gate voltage."""
+    held = {name: values[name]["ref_d"] for name in (STACK, UNIT)}
+    gate = {name: values[name]["vg"] for name in (STACK, UNIT)}
+    for name, target in ((STACK, figures["reference_drain"]), (UNIT, figures["unit_drain"])):
+        if abs(held[name] - target) > HELD:
+            raise BenchError(f"the loop left ref_d at {held[name]:.4f} V, not {target:g} V, at the {name} point")
+        if abs(gate[name] - figures["gate"]) > GATE:
+            raise BenchError(f"vg settled at {gate[name]:.4f} V at the {name} point, more than {GATE:g} V from "
+                             f"the sizing's {figures['gate']:g} V, so the loop found an operating point other "
+                             "than the mirror's")
+    return held, gate
+
+
 def sized_figures(sizes, point, root):
     """What the bench reads of a sizes file and its spec at one point."""
     committed = read_sizes(sizes)
@@ -333,15 +347,7 @@ def measure(netlist, sizes, point, folder, root=None):
     spice.run(folder, deck, name="currents")
     values = swept(folder, sources)
 
-    held = {name: values[name]["ref_d"] for name in (STACK, UNIT)}
-    gate = {name: values[name]["vg"] for name in (STACK, UNIT)}
-    for name, target in ((STACK, figures["reference_drain"]), (UNIT, figures["unit_drain"])):
-        if abs(held[name] - target) > HELD:
-            raise BenchError(f"the loop left ref_d at {held[name]:.4f} V, not {target:g} V, at the {name} point")
-        if abs(gate[name] - figures["gate"]) > GATE:
-            raise BenchError(f"vg settled at {gate[name]:.4f} V at the {name} point, {GATE:g} V or more from the "
-                             f"sizing's {figures['gate']:g} V, so the loop found an operating point other than "
-                             "the mirror's")
+    held, gate = settled(values, figures)
 
     per_unit = figures["reference_current"] / figures["reference_units"]
     for source in sources:
