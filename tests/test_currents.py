@@ -182,22 +182,20 @@ def loop(ref_d_error=0.0, vg_error=0.0):
             currents.UNIT: {"ref_d": 0.3, "vg": 0.48}}
 
 
-@pytest.mark.parametrize("error, within", [(0.0009, True), (0.0011, False), (-0.0009, True), (-0.0011, False)])
-def test_the_loop_must_hold_ref_d_within_a_millivolt(error, within):
+@pytest.mark.parametrize("field, error, within, says", [
+    ("ref_d", 0.0009, True, ""), ("ref_d", 0.0011, False, "left ref_d"),
+    ("ref_d", -0.0009, True, ""), ("ref_d", -0.0011, False, "left ref_d"),
+    ("vg", 0.099, True, ""), ("vg", 0.101, False, "other than the mirror's"),
+    ("vg", -0.099, True, ""), ("vg", -0.101, False, "other than the mirror's"),
+])
+def test_the_loop_must_hold_ref_d_and_vg_near_their_targets(field, error, within, says):
+    """ref_d within a millivolt of its target, vg within 0.1 V of the sizing's gate voltage."""
+    values = loop(**{f"{field}_error": error})
     if within:
-        currents.settled(loop(ref_d_error=error), FIGURES)
+        currents.settled(values, FIGURES)
     else:
-        with pytest.raises(currents.BenchError, match="left ref_d"):
-            currents.settled(loop(ref_d_error=error), FIGURES)
-
-
-@pytest.mark.parametrize("error, within", [(0.099, True), (0.101, False), (-0.099, True), (-0.101, False)])
-def test_vg_must_settle_near_the_sizing_gate_voltage(error, within):
-    if within:
-        currents.settled(loop(vg_error=error), FIGURES)
-    else:
-        with pytest.raises(currents.BenchError, match="other than the mirror's"):
-            currents.settled(loop(vg_error=error), FIGURES)
+        with pytest.raises(currents.BenchError, match=says):
+            currents.settled(values, FIGURES)
 
 
 # COMMAND

@@ -107,6 +107,9 @@ def test_a_rise_lowers_the_current_by_the_thermal_voltage():
 
 def test_committed_array_passes(committed):
     result = run(committed, SHEET)
+    kit = strips.check_sizes(SIZES, ROOT)
+    assert (kit.worst[0], kit.worst[1].net) == (result.worst[0], result.worst[1].net)
+    assert kit.worst[1].left == pytest.approx(result.worst[1].left, rel=1e-3)
     assert result.passed, "\n".join(result.lines())
     nets = [row.net for row in result.rows[result.worst[0]]]
     assert nets == [f"src{index}" for index in range(13)] + [array.REF_DRAIN]

@@ -46,26 +46,12 @@ def currents(args):
 
 
 def strips(args):
-    from witradix.check.strips import StripError, check, sheet_resistance
-    from witradix.layout import array
-    from witradix.layout.build import BuildError, array_spec, committed_design
-    from witradix.size.design import SizingError, read_sizes
-    from witradix.size.spec import SpecError, read
+    from witradix.check.strips import StripError, check_sizes
+    from witradix.layout.build import BuildError
 
     try:
-        committed = read_sizes(args.sizes)
-        if "spec" not in committed.data:
-            raise SizingError(f"{args.sizes}: no key spec")
-        spec = read(committed.data["spec"], None)
-        layout = array_spec(committed)
-        plan = array.frame(layout)
-        straps = array.strap_boxes(plan, layout.unit_width)
-        result = check(plan, committed_design(committed, spec), committed.array.unit_currents,
-                       {point.name: point.temp for point in spec.points},
-                       {"strip": sheet_resistance(1, spec.kit),
-                        "strap": 1 / (1 / sheet_resistance(4, spec.kit) + 1 / sheet_resistance(5, spec.kit))},
-                       (straps["left"], straps["right"]))
-    except (StripError, BuildError, SizingError, SpecError) as error:
+        result = check_sizes(args.sizes)
+    except (StripError, BuildError) as error:
         print(f"error: {error}", file=sys.stderr)
         print("STRIPS ERROR")
         return 2

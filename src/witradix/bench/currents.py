@@ -5,8 +5,7 @@ from pathlib import Path
 
 from witradix.lut import spice
 from witradix.lut.kit import Kit
-from witradix.size import spec as specs
-from witradix.size.design import read_sizes
+from witradix.layout.build import BuildError, read_committed
 
 CELL = "dac10_array"
 AGREE = 0.01                 # simulated over sized cell ratio, either way
@@ -250,7 +249,8 @@ def include(netlist, sources, figures):
     for source in sources:
         lines.append(f"v{source.net} {source.net} hold_{source.net} {{unit_drain}}")
         lines.append(f"ehold_{source.net} hold_{source.net} 0 at 0 {number(source.drain - figures['unit_drain'])}")
-    lines.append(f".nodeset v(ref_g)={number(figures['gate'])} v(ref_d)={number(figures['reference_drain'])}")
+    # the sweep starts with every drain at the unit drain
+    lines.append(f".nodeset v(ref_g)={number(figures['gate'])} v(ref_d)={number(figures['unit_drain'])}")
     lines.append(".save " + " ".join([f"i(v{source.net})" for source in sources] + ["v(ref_d)", "v(vg)"]))
     return "\n".join(lines) + "\n"
 
@@ -296,11 +296,11 @@ def settled(values, figures):
 
 def sized_figures(sizes, point, root):
     """What the bench reads of a sizes file and its spec at one point."""
-    committed = read_sizes(sizes)
+    try:
+        committed, spec = read_committed(sizes, root)
+    except BuildError as error:
+        raise BenchError(str(error)) from None
     data = committed.data
-    if "spec" not in data:
-        raise BenchError(f"{sizes}: no key spec")
-    spec = specs.read(root / data["spec"], root)
     named = {item.name: item for item in spec.points}
     if point not in named:
         raise BenchError(f"point {point!r} is not one of {', '.join(named)}")

@@ -196,3 +196,17 @@ def check(plan, design, unit_currents, temps, sheets, straps=None):
         if result.worst[1] is None or least.left < result.worst[1].left:
             result.worst = (point.name, least)
     return result
+
+
+def check_sizes(sizes, root=None):
+    """The check of the array that the committed sizes give, with its straps and the kit's sheets."""
+    from witradix.layout.build import array_spec, committed_design, read_committed
+
+    committed, spec = read_committed(sizes, root)
+    layout = array_spec(committed)
+    plan = array.frame(layout)
+    straps = array.strap_boxes(plan, layout.unit_width)
+    sheets = {"strip": sheet_resistance(1, spec.kit),
+              "strap": 1 / (1 / sheet_resistance(4, spec.kit) + 1 / sheet_resistance(5, spec.kit))}
+    return check(plan, committed_design(committed, spec), committed.array.unit_currents,
+                 {point.name: point.temp for point in spec.points}, sheets, (straps["left"], straps["right"]))

@@ -31,6 +31,19 @@ def write_gds(layout, cell, path):
 
 # COMMITTED SIZES
 
+def read_committed(sizes, root=None):
+    """The committed sizes and the spec they name, read from the project folder root."""
+    root = Path(root) if root is not None else Path.cwd()
+    try:
+        committed = read_sizes(sizes)
+        spec = read_spec(root / committed.data["spec"], root)
+    except KeyError:
+        raise BuildError(f"{sizes}: no key spec") from None
+    except (SizingError, SpecError) as error:
+        raise BuildError(str(error)) from None
+    return committed, spec
+
+
 def array_spec(committed):
     """The generator's dac10_array from the committed counts and the sizing's column choice."""
     try:
@@ -169,14 +182,7 @@ def build(sizes, out, templates=None, root=None):
     out.mkdir(parents=True, exist_ok=True)
     scratch = Path(tempfile.mkdtemp(prefix=".build-", dir=out))
     try:
-        root = Path(root) if root is not None else Path.cwd()
-        try:
-            committed = read_sizes(sizes)
-            spec = read_spec(root / committed.data["spec"], root)
-        except KeyError:
-            raise BuildError(f"{sizes}: no key spec") from None
-        except (SizingError, SpecError) as error:
-            raise BuildError(str(error)) from None
+        committed, spec = read_committed(sizes, root)
         check_counts(committed, spec)
         check_slices(committed)
         names = write_schematics(committed, templates, scratch)
