@@ -210,9 +210,10 @@ the generator's width fed at each island's centre, with its ends on the straps, 
 met4 and met5 in parallel held at its top and bottom ends (the sheets come from the kit's Magic technology
 file). A source rise dV takes exp(-dV / UT) - 1 of a device's current, the most it can take at any inversion
 level, and each source's change is taken against the reference group's, which sets the gate. It then checks
-constraint (4) at every point with each source shifted by its change. On the committed design the least margin
-left is 0.018 single units, at source 4 at ff -40 C, whose constraint leaves no room by design (bottom sources
-have no redundancy). Source 12 keeps 9.8 units.
+constraint (4) at every point with each source shifted by its change. On the committed design (``make
+check-layout`` in ``.ci/run`` on a fresh clone of commit 47c8bad) the least margin left is 0.018 single
+units, at source 4 at ff -40 C, whose constraint leaves no room by design (bottom sources have no
+redundancy). Source 12 keeps 9.8 units there.
 
 The model is not the extraction. On the trial with the straps it put the strips' rise 1.14 to 1.59 times above
 the extracted one in the single-unit rows, and 2.7 to 3.1 times above in the rows of 8-unit cells. In those rows
