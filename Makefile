@@ -7,9 +7,9 @@ SIZES = design/dac10/sizes.json
 CORNERS = tt,ss,ff
 SETUP = $(BUILD)/.setup
 
-.PHONY: all setup lut size layout check-layout pytest yields signoff pending test clean
+.PHONY: all setup lut size layout check-layout pytest yields signoff second pending test clean
 
-all: setup lut size layout check-layout signoff pending
+all: setup lut size layout check-layout signoff second pending
 
 # the package's dependencies and pytest, again whenever pyproject.toml changes; the single steps
 # leave it out, so that a fault's copy never reinstalls
@@ -43,6 +43,11 @@ yields:
 signoff:
 	signoff run signoff/dac10.toml
 
+# the extracted block against the sizing's full scale, filter corner and stack voltages
+second:
+	signoff extract signoff/dac10.toml dac10
+	$(WITRADIX) second $(BUILD)/extracted/dac10.spice --sizes $(SIZES) --out $(BUILD)/second
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*$$' signoff/pending
@@ -59,6 +64,7 @@ test: $(SETUP)
 	step pytest $(MAKE) --no-print-directory pytest; \
 	step yields $(MAKE) --no-print-directory yields; \
 	step signoff $(MAKE) --no-print-directory signoff; \
+	step second $(MAKE) --no-print-directory second; \
 	echo "step times:"; cat $(BUILD)/steps.txt; \
 	$(MAKE) --no-print-directory pending
 

@@ -219,9 +219,12 @@ decks gave the devices no drain or source areas, so drain capacitance is underst
      - medium
      - The vcas filter of S1, which brought I(outp) to 2.6 to 4.0 ns (3.6 to 4.7 ns with junction areas) in
        the reviewer's decks, and drivers that switch both gates together, which gave 1.2 to 1.7 ns at ss 125 C.
-     - Later, by the settling bench, which must hold the larger of I(outp) alone and the differential output at
-       ss 125 C and ss -40 C in both directions, and by the slice schematics of ``witradix build``, which set
-       the driver topology. Both are not built yet, and dac10:spec:settling stays on signoff/pending.
+     - Now, in part, by the slice schematics of ``witradix build``, whose drivers are two matched paths (two
+       inverters to the outp switch, a pass gate and an inverter to the outn switch). On source 12's slice at
+       ss 125 C the gates crossed within 21 ps of each other and I(outp) - I(outn) settled in 0.56 ns, against
+       1.39 ns with the unmatched paths (*The block*, "Drivers"). Later, by the settling bench, which must hold
+       the larger of I(outp) alone and the differential output at ss 125 C and ss -40 C in both directions. It
+       is not built yet, and dac10:spec:settling stays on signoff/pending.
    * - S3
      - The area ratio of 1.56 rests on a conventional unit of 7 um by 10.86 um, because the mismatch tables
        hold W = 7, 28 and 56 um only. In the reviewer's 400-sample Monte Carlo a unit of W = 1 um, L = 16 um
@@ -326,3 +329,82 @@ These held in the reviewer's work:
   source 12's slice), and the unit drain moves by 0.5 to 0.7 mV on a step.
 - The vss strips' thermal noise is 2.5 to 2.8 pA/rtHz, negligible when added in power.
 - A bound of 3 pitches is 23.4 um in x, which costs source 4 0.023 % at a linear gradient of 1 %/mm.
+
+Review of the block and its benches
+-----------------------------------
+
+Before the block and its benches were built, their plan (the block, the linearity, noise and settling benches
+and the CI budget) had one more review of the same kind, by one reviewer with no part in it. The reviewer built a
+flat schematic-level dac10 from design/dac10/sizes.json (1437 transistors, every cell its own kit device, with
+the dummies) and a behavioural model of Fig. 4 and Fig. 6 as the plan words them, and ran both on the kit at one
+thread. There was no layout yet, so nothing was extracted. N1 was checked again with the project's own
+measurement model, and N3 and N4 by reading the sign-off command's help.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The bottom sources (1, 2, 4, 8 and 16 units) have no redundancy, so Fig. 4 keeps every smaller source and
+       the weights come out as 1, 1, 2, 4, 8, ... up to about 1800 for source 12, where I_j / I_0 runs 1, 2, 4,
+       8, 16, ... 3544. A weight check against I_j / I_0 fails at source 2, and a "saturated" flag marks sources
+       1 to 4 in every clean sample, although INL and DNL stay within 0.37 and 0.32 LSB (2000 samples at
+       3.26 %). The project's model gave 1, 1, 2, 4, 8, 16, 31, 57, ... 1804 on one such draw.
+     - medium
+     - A weight is a sum of smaller weights, near half of I_j / I_0. Only a final residue of more than g units
+       of source 0 is a gap. The bench's weights are held against the project's Fig. 4 model fed the same
+       run's per-source currents, identical except for decisions inside the operating point's numerical noise
+       (about 1e-3 LSB), with the same INL.
+     - Later, by the linearity bench's weight test. The bench is not built, and dac10:spec:inl and
+       dac10:spec:dnl stay on signoff/pending.
+   * - N2
+     - An operating point after an alter took 0.21 to 0.23 s on the 1437-transistor netlist with each plot
+       destroyed and 0.49 to 0.55 s when 100 to 200 plots piled up. A linearity run of 99 to 177 points and the
+       43 runs take 23 to 71 CPU-minutes, and CI on 2 cores comes to 42 to 70 minutes.
+     - high
+     - Destroy each point's plot, take the levels from the phase-1 points (about 99 a run), print each bench's
+       point count and seconds per point, and keep a 2-core column in the CI budget, measured with
+       ``taskset -c 0,1``.
+     - Now, in part, by the step times that ``make test`` prints on 8 cores and under ``taskset -c 0,1`` (*The
+       block*, "CI budget"), and by the full-scale bench's point count. Later, by the linearity and settling
+       benches' own timing lines.
+   * - N3
+     - Two checks that cannot fail. With every d high and then every d low, I(outp) + I(outn) is the total
+       current either way, so a swapped switch pair passes (0.999352 mA both ways at ss 125 C with source 12's
+       gates swapped). With both outputs held, no source's current depends on the pattern, so a superposition
+       check measured 3e-5 to 5.5e-4 LSB and can see no output resistance.
+     - medium
+     - The full-scale bench holds I(outp) with every d high and I(outn) with every d low to the full_scale
+       row, and the idle output must carry less than a tenth of an LSB, which is less than source 0. The
+       direct codes run with the 250 ohm loads and are held within 0.1 LSB of the summation.
+     - The first half now, by the full_scale row on the extracted dac10 at tt, ss and ff and at -40, 27 and
+       125 C, and by ``tests/test_fullscale.py::test_swapped_switch_pair_of_the_smallest_source_fails`` and
+       ``test_idle_output_bound``. The second half later, by the linearity bench's direct codes.
+   * - N4
+     - The settling bench read its patterns from the linearity bench's weights, but the sign-off gives every
+       run its own folder, empties the build folder and runs a fault's row alone, so that bench would find no
+       weights or stale ones. The band of 0.5 LSB was not said to be of the differential output.
+     - medium
+     - Settling and SFDR are commands that measure the weights in their own ngspice session (about 99 points,
+       22 s) before the transient. The band is 0.5 LSB of I(outp) - I(outn), with that LSB 2 x full scale /
+       1023.
+     - Later, by the settling bench. It is not built, and dac10:spec:settling stays on signoff/pending.
+
+These held in the reviewer's schematic-level decks, without wire parasitics:
+
+- At ss 125 C with the outputs at 1.333 V, the largest slice held its unit drain at 0.205 V and its cascode
+  drain at 0.718 V, as the sizing predicted.
+- With two matched inverter paths as drivers and the 250 ohm, 1 pF load, 511 to 512 settled in 1.71 ns and back
+  in 1.72 ns at ss 125 C, and in 1.58 ns at ff -40 C. I(outp) alone took 2.2 ns. The sizing review's 4.9 to 7.8 ns
+  (S2) was not seen again. The slow mode is source 12's unit-drain node (about 24 pF against 10 mS, 2.4 ns), and
+  with 400 ps switch-gate edges source 12 alone took 6.5 ns.
+- Switching kickback through both filters moved neither the settling nor the final value (0.8 pA).
+- .noise ran with ``option sparse`` in the deck's control section although the configuration sets KLU, and gave
+  24.6 pA/rtHz at tt 27 C against the sizing's 25.3.
+- The ascending measurement loop gave an INL of 94 LSB. Doubling source 2 gave a DNL of only 0.72 LSB, and
+  doubling source 7 or above about 14 LSB.

@@ -25,20 +25,23 @@ Cells
    * - dac10_cell8
      - one nfet_01v8 of eight unit widths, W = 56 um, L = 1 um, a single straight gate
      - d, g, vss
-   * - dac10_slice
-     - first cut: cascode (8 x 4 um, L = 0.15 um), switches (4 x 4 um each, L = 0.15 um), two inverters
-       (nfet 1 um, pfet 2 um)
+   * - dac10_slice0 to dac10_slice6
+     - a slice type of the committed sizes: cascode, switch pair and the drivers' two matched paths
      - vdd, vss, d, vcas, src, outp, outn
+   * - dac10_bias
+     - reference cascode, gate-line filter, cascode bias branch, vcas filter and its MOS capacitor
+     - vdd, vss, iref, ref_d, vg, vcas, vcasf
+   * - dac10
+     - the block: dac10_array, 13 slices and the bias (*The block*)
+     - vdd, vss, iref, outp, outn, d[12:0]
    * - dac10_trial
      - first cut (L = 0.5 um): sources of 1, 2, 4, 8, 15, 30 and 59 units and one of 13 cells of m = 8,
        reference group of 8 units and 2 cells, dummies
      - src0 to src7, ref_d, ref_g, vg, vss
 
 The m = 8 cell is one device rather than eight fingers, so the extracted netlist holds one transistor for it.
-That keeps dac10 under its transistor cap. dac10_slice and dac10_trial keep their first-cut sizes. They are
-probes of the slice layout and of the array generator, and the layout faults are planted on the trial. In the
-slice the switch of outp is driven by the buffered input (on when d is high) and the switch of outn by the
-inverted input.
+That keeps dac10 under its transistor cap. dac10_trial keeps its first-cut sizes. It is a probe of the array
+generator, and the layout faults of the array are planted on it.
 
 Build
 -----
@@ -51,22 +54,23 @@ the sizing's own output:
 
    * - view
      - written to
-   * - layouts of dac10_array, dac10_unit, dac10_cell8, dac10_slice and dac10_trial
+   * - layouts of dac10, dac10_array, dac10_bias, dac10_slice0 to dac10_slice6, dac10_unit, dac10_cell8 and
+       dac10_trial
      - build/gds
    * - xschem schematics of dac10_unit, dac10_cell8, the slice types dac10_slice0 to dac10_slice6 and
-       dac10_bias, filled with the sizes
+       dac10_bias, filled with the sizes, and the top schematic dac10 with a symbol for each cell it places
      - build/xschem
    * - their netlists, and those of the arrays (Python, one line a source with m = its cell count)
      - build/schematic
-   * - the floor plan of dac10_array
-     - build/dac10/dac10_array_floor.png
+   * - the floor plans of dac10_array and dac10, and the block's placement and transistor count
+     - build/dac10/dac10_array_floor.png, dac10_floor.png and dac10_block.txt
 
 The templates in ``xschem/`` hold the first-cut values. The build sets W, L, nf and mult of each named
 instance and fails when a template lacks the instance or the property. A slice type fills the cascode, the
-switch pair and both inverters of ``dac10_slice.sch``. ``dac10_bias.sch`` holds the reference cascode (iref to
+switch pair and the four driver devices of each path of ``dac10_slice.sch``. ``dac10_bias.sch`` holds the reference cascode (iref to
 ref_d, gate on vcas), the gate-line filter from iref to vg, the cascode bias branch (mirror devices on vg, the
-pfet pair and the vcas diode) and the vcas filter with its MOS capacitor on vcasf. The slices and the bias
-have no layout yet.
+pfet pair and the vcas diode) and the vcas filter with its MOS capacitor on vcasf. The top schematic is
+written by the build, because it places one slice a source.
 
 Before anything is drawn, the committed counts are checked against constraint (4) at every point, with the
 cell ratios and spreads that the sizing wrote and its spread margin. A missing or garbled sizes file, a count

@@ -167,10 +167,12 @@ Full scale runs from 1.0068 mA (ff -40 C) to 1.0094 mA (ff 125 C), well inside t
 The array's floor plan, from the layout generator's own placement without drawing, is 358 um by 306 um
 (109752 um2 against the array_area row of 120000 um2) with 35 single-unit and 6 eight-unit islands a row pair.
 It holds 1013 devices and 351 dummies. With the slices, the bias and the vcas filter's capacitor, dac10 comes to
-1650 transistors against the cap of 2500. The summed gate area of the current sources is 49810 um2. These
-figures come from a second run of ``witradix size spec/dac10.toml`` on the tree of commit 230ab56, whose
-placement pairs the odd device of the reference group like that of any other net. Every other figure of the
-file came out as before.
+1702 transistors against the cap of 2500, with eight driver devices a slice (two inverters on the path to the
+outp switch, a pass gate and an inverter on the path to the outn switch). The summed gate area of the current
+sources is 49810 um2. The floor plan and gate area come from a second run of ``witradix size spec/dac10.toml``
+on the tree of commit 230ab56, whose placement pairs the odd device of the reference group like that of any
+other net. The transistor count comes from a run on the tree of this change, whose drivers gained the pass gate
+and the third inverter. Every other figure of the file came out as before in both runs.
 
 .. list-table:: Slices (switch and driver L = 0.15 um, cascode L = 0.25 um, fingers of 7 um)
    :header-rows: 1

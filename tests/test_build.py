@@ -55,13 +55,14 @@ def variant(tmp_path, edit):
 def test_build_writes_every_view(built, design):
     out, names = built
     slices = [f"dac10_{kind['name']}" for kind in design["stack"]["slices"]]
-    assert set(names) == {"dac10_unit", "dac10_cell8", "dac10_bias", "dac10_slice", "dac10_trial", "dac10_array",
+    assert set(names) == {"dac10_unit", "dac10_cell8", "dac10_bias", "dac10_trial", "dac10_array", "dac10",
                           *slices}
-    for name in ("dac10_unit", "dac10_cell8", "dac10_slice", "dac10_trial", "dac10_array"):
+    for name in names:
         assert (out / "gds" / f"{name}.gds").is_file()
     for name in names:
         assert (out / "schematic" / f"{name}.spice").is_file()
     assert (out / "dac10" / "dac10_array_floor.png").stat().st_size > 0
+    assert (out / "dac10" / "dac10_floor.png").stat().st_size > 0
     assert not list(out.glob(".build-*"))
 
 
@@ -100,8 +101,8 @@ def test_slice_schematics_carry_each_slice_type(built, design):
     for kind in design["stack"]["slices"]:
         lines = subckt(out / "schematic" / f"dac10_{kind['name']}.spice")
         for instance, part in (("XMcas", "cascode"), ("XMsp", "switch"), ("XMsn", "switch"),
-                               ("XMn1", "driver_n"), ("XMn2", "driver_n"), ("XMp1", "driver_p"),
-                               ("XMp2", "driver_p")):
+                               *((f"XMn{name}", "driver_n") for name in ("1", "2", "3", "t")),
+                               *((f"XMp{name}", "driver_p") for name in ("1", "2", "3", "t"))):
             fet = kind[part]
             assert value(lines[instance], "W") == pytest.approx(fet["width_um"]), (kind["name"], instance)
             assert value(lines[instance], "L") == pytest.approx(fet["length_um"])
@@ -121,6 +122,40 @@ def test_bias_schematic_carries_the_branches_and_filters(built, design):
     assert lines["XMrc"].split()[1:4] == ["iref", "vcas", "ref_d"]
     assert sorted(lines["XRg"].split()[1:3]) == ["iref", "vg"]
     assert sorted(lines["XRc"].split()[1:3]) == ["vcas", "vcasf"]
+
+
+def test_slice_drivers_are_two_matched_paths(built):
+    out, _ = built
+    lines = subckt(out / "schematic" / "dac10_slice0.spice")
+    # an inverter pair to gp, and a pass gate and an inverter to gn
+    assert lines["XMn1"].split()[1:3] == ["da", "d"] and lines["XMn2"].split()[1:3] == ["gp", "da"]
+    assert sorted(lines["XMnt"].split()[1:4:2]) == ["d", "dt"] and lines["XMnt"].split()[2] == "vdd"
+    assert sorted(lines["XMpt"].split()[1:4:2]) == ["d", "dt"] and lines["XMpt"].split()[2] == "vss"
+    assert lines["XMn3"].split()[1:3] == ["gn", "dt"]
+    assert lines["XMsp"].split()[1:3] == ["outp", "gp"] and lines["XMsn"].split()[1:3] == ["outn", "gn"]
+
+
+def test_top_schematic_places_every_source_once(built, design):
+    out, _ = built
+    lines = subckt(out / "schematic" / "dac10.spice")
+    header = next(line for line in (out / "schematic" / "dac10.spice").read_text().splitlines()
+                  if line.startswith(".subckt"))
+    bits = len(design["sources"])
+    assert header.split()[2:] == ["vdd", "vss", "iref", "outp", "outn"] + [f"d[{k}]" for k in reversed(range(bits))]
+    assert lines["xarray"].split()[-5:] == ["ref_d", "iref", "vg", "vss", "dac10_array"]
+    for kind in design["stack"]["slices"]:
+        for index in kind["sources"]:
+            assert lines[f"xslice{index}"].split()[1:] == [
+                "vdd", "vss", f"d[{index}]", "vcasf", f"src{index}", "outp", "outn", f"dac10_{kind['name']}"]
+    assert len([name for name in lines if name.startswith("xslice")]) == bits
+
+
+def test_block_holds_the_sized_transistor_count(built, design):
+    out, _ = built
+    summary = (out / "dac10" / "dac10_block.txt").read_text()
+    count = int(re.search(r"(\d+) transistors \(cap (\d+)\)", summary).group(1))
+    assert count == design["area"]["transistors"]
+    assert count <= design["area"]["transistor_cap"]
 
 
 # REFUSALS

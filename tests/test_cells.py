@@ -14,7 +14,6 @@ PORTS = {
 DRAWERS = {
     "dac10_unit": cells.draw_unit,
     "dac10_cell8": cells.draw_cell8,
-    "dac10_slice": cells.draw_slice,
 }
 
 

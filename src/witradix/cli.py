@@ -2,6 +2,7 @@ import argparse
 import os
 import shutil
 import sys
+from pathlib import Path
 
 
 def build(args):
@@ -14,6 +15,7 @@ def build(args):
         return 2
     for name in names:
         print(f"built {name}")
+    print((Path(args.out) / "dac10" / "dac10_block.txt").read_text(), end="")
     return 0
 
 
@@ -43,6 +45,23 @@ def currents(args):
         return 2
     print("\n".join(result.lines()))
     return 0 if result.passed else 1
+
+
+def second(args):
+    from witradix.bench.second import BenchError, measure
+    from witradix.lut.spice import SpiceError
+
+    try:
+        figures = measure(args.netlist, args.sizes, args.out)
+    except (BenchError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print("SECOND ERROR")
+        return 2
+    print(f"{'figure':<26}{'measured':>12}{'sizing':>12}")
+    print("\n".join(figure.line() for figure in figures))
+    passed = all(figure.agrees for figure in figures)
+    print(f"SECOND {'PASS' if passed else 'FAIL'} {args.netlist[0]}")
+    return 0 if passed else 1
 
 
 def strips(args):
@@ -201,6 +220,13 @@ def main(argv=None):
     sub.add_argument("--point", default="tt 27 C", help='corner and temperature (default: "tt 27 C")')
     sub.add_argument("--out", default="build/currents", help="folder of the ngspice run (default: build/currents)")
     sub.set_defaults(run=currents)
+
+    sub = commands.add_parser("second", help="full scale, gate-line filter and stack voltages of a dac10 netlist "
+                                             "against the sizing")
+    sub.add_argument("netlist", nargs="+", help="netlist holding .subckt dac10, then any that hold its cells")
+    sub.add_argument("--sizes", default="design/dac10/sizes.json", help="(default: design/dac10/sizes.json)")
+    sub.add_argument("--out", default="build/second", help="folder of the ngspice runs (default: build/second)")
+    sub.set_defaults(run=second)
 
     sub = commands.add_parser("strips", help="constraint (4) with the drop along the array's vss strips")
     sub.add_argument("sizes", help="committed sizes, e.g. design/dac10/sizes.json")

@@ -62,7 +62,9 @@ def netlist(cell: str, out_dir: Path, schematic_dir: Path | None = None) -> Path
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, HOME=str(home))
 
-    command = [program, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile()), "--tcl", SETTINGS,
+    # the schematic's own folder holds the symbols of the cells that it places
+    settings = f'{SETTINGS}; append XSCHEM_LIBRARY_PATH ":{source.parent.resolve()}"'
+    command = [program, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile()), "--tcl", settings,
                "-o", str(out_dir), "-N", target.name, str(source)]
     try:
         run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT,

@@ -1,3 +1,4 @@
+import re
 import shutil
 import tempfile
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from witradix import redundancy, schematic
-from witradix.layout import array, cells, tech
+from witradix.layout import array, block, cells, tech
 from witradix.size import sources
 from witradix.size.design import SizingError, read_sizes
 from witradix.size.spec import SpecError, read as read_spec
@@ -116,8 +117,8 @@ def filled(committed):
     for kind in committed.slices:
         result[f"dac10_{kind.name}"] = ("dac10_slice", {
             "Mcas": _fet(kind.cascode), "Msp": _fet(kind.switch), "Msn": _fet(kind.switch),
-            "Mn1": _fet(kind.driver_n), "Mn2": _fet(kind.driver_n),
-            "Mp1": _fet(kind.driver_p), "Mp2": _fet(kind.driver_p)})
+            **{f"Mn{name}": _fet(kind.driver_n) for name in ("1", "2", "3", "t")},
+            **{f"Mp{name}": _fet(kind.driver_p) for name in ("1", "2", "3", "t")}})
     bias = committed.bias
     result["dac10_bias"] = ("dac10_bias", {
         "Mrc": _fet(committed.reference_cascode),
@@ -146,27 +147,118 @@ def write_schematics(committed, templates, folder):
     return written
 
 
+# TOP SCHEMATIC
+
+TOP = "dac10"
+PIN_PITCH = 20              # xschem units between the pins of a generated symbol
+
+
+def subckt_ports(path, cell):
+    """The port list of .subckt cell in a netlist, continuation lines included."""
+    text = Path(path).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", joined, re.MULTILINE | re.IGNORECASE)
+    if found is None:
+        raise BuildError(f"{path} holds no .subckt {cell}")
+    return found.group(1).split()
+
+
+def symbol(ports):
+    """An xschem symbol that netlists as an instance of the subcircuit named after it, with no schematic below
+    it, so that each cell's own netlist defines the subcircuit."""
+    lines = ["v {xschem version=3.4.7 file_version=1.2}",
+             'K {type=primitive\nformat="@name @pinlist @symname"\ntemplate="name=x1"}']
+    for index, port in enumerate(ports):
+        y = index * PIN_PITCH
+        lines.append(f"B 5 -2.5 {y - 2.5} 2.5 {y + 2.5} {{name={port} dir=inout}}")
+    lines.append(f"L 4 0 -10 60 -10 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def top_instances(committed):
+    """(instance, cell, {port: net}) of every cell that dac10 places."""
+    array_nets = {source.net: source.net for source in committed.array.sources}
+    array_nets.update({array.REF_DRAIN: "ref_d", array.REF_GATE: "iref", array.GATE: "vg", array.VSS: "vss"})
+    placed = [("xarray", "dac10_array", array_nets),
+              ("xbias", "dac10_bias", {net: net for net in
+                                       ("vdd", "vss", "iref", "ref_d", "vg", "vcas", "vcasf")})]
+    for kind in committed.slices:
+        for index in kind.sources:
+            placed.append((f"xslice{index}", f"dac10_{kind.name}",
+                           {"vdd": "vdd", "vss": "vss", "d": f"d[{index}]", "vcas": "vcasf", "src": f"src{index}",
+                            "outp": "outp", "outn": "outn"}))
+    return sorted(placed, key=lambda item: (item[1] != "dac10_array", item[1] != "dac10_bias",
+                                            int(item[0][6:]) if item[0].startswith("xslice") else 0))
+
+
+def top_schematic(committed, ports):
+    """dac10.sch: every instance with a net label on each pin, and the block's pins."""
+    bits = len(committed.array.sources)
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    pins = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "iref"), ("iopin", "outp"), ("iopin", "outn"),
+            ("ipin", f"d[{bits - 1}:0]")]
+    for index, (kind, net) in enumerate(pins):
+        lines.append(f"C {{{kind}.sym}} -400 {index * 30} 0 0 {{name=p{index + 1} lab={net}}}")
+    label = 0
+    for column, (instance, cell, nets) in enumerate(top_instances(committed)):
+        x = column * 200
+        lines.append(f"C {{{cell}.sym}} {x} 0 0 0 {{name={instance}}}")
+        missing = [port for port in ports[cell] if port not in nets]
+        if missing or set(nets) - set(ports[cell]):
+            raise BuildError(f"{cell} has the ports {ports[cell]}, and dac10 connects {sorted(nets)}")
+        for index, port in enumerate(ports[cell]):
+            label += 1
+            lines.append(f"C {{lab_pin.sym}} {x} {index * PIN_PITCH} 0 0 {{name=l{label} lab={nets[port]}}}")
+    return "\n".join(lines) + "\n"
+
+
+def write_top(committed, folder):
+    """Symbols of the placed cells from their netlists, the top schematic and its netlist."""
+    cells_placed = {cell for _, cell, _ in top_instances(committed)}
+    ports = {}
+    for cell in sorted(cells_placed):
+        ports[cell] = subckt_ports(folder / "schematic" / f"{cell}.spice", cell)
+        (folder / "xschem" / f"{cell}.sym").write_text(symbol(ports[cell]))
+    (folder / "xschem" / f"{TOP}.sch").write_text(top_schematic(committed, ports))
+    schematic.netlist(TOP, folder / "schematic", folder / "xschem")
+    return [TOP]
+
+
 # LAYOUTS
 
-def draw_cells(committed, templates, folder):
+def draw_cells(committed, templates, folder, cap):
     unit = committed.array.unit
     for name, draw in (("dac10_unit", cells.draw_unit), ("dac10_cell8", cells.draw_cell8)):
         layout = new_layout()
         write_gds(layout, draw(layout, unit.width, unit.length), folder / "gds" / f"{name}.gds")
 
-    # the first-cut slice and trial array stay as layout probes of the generators
+    # the trial array stays as a probe of the generator, extracted with its wire resistance
     layout = new_layout()
-    write_gds(layout, cells.draw_slice(layout), folder / "gds" / "dac10_slice.gds")
-    schematic.netlist("dac10_slice", folder / "schematic", templates)
-    probes = ["dac10_slice"]
-    for spec in (array.trial_spec(), array_spec(committed)):
-        layout = new_layout()
-        cell, _ = array.draw(layout, spec)
-        write_gds(layout, cell, folder / "gds" / f"{spec.name}.gds")
-        (folder / "schematic" / f"{spec.name}.spice").write_text(array.netlist(spec))
-        probes.append(spec.name)
+    trial, _ = array.draw(layout, array.trial_spec())
+    write_gds(layout, trial, folder / "gds" / "dac10_trial.gds")
+    (folder / "schematic" / "dac10_trial.spice").write_text(array.netlist(array.trial_spec()))
+
+    # the block and every cell that it places come from one layout
+    spec = array_spec(committed)
+    layout = new_layout()
+    top, placed = block.draw(layout, committed, spec)
+    count = block.transistors(top)
+    if count > cap:
+        raise BuildError(f"{top.name} holds {count} transistors, over the cap of {cap}")
+    names = sorted({layout.cell(index).name for index in top.each_child_cell()}) + [top.name]
+    for name in names:
+        write_gds(layout, layout.cell(name), folder / "gds" / f"{name}.gds")
+    (folder / "schematic" / f"{spec.name}.spice").write_text(array.netlist(spec))
     plot_floor(spec, folder / "dac10" / f"{spec.name}_floor.png")
-    return probes
+    plot_block(top, folder / "dac10" / f"{top.name}_floor.png")
+    bounds = top.dbbox()
+    summary = [f"{top.name}: {bounds.width():.1f} x {bounds.height():.1f} um, {count} transistors (cap {cap})"]
+    for item in placed:
+        box = item.cell.dbbox().moved(item.x, item.y)
+        summary.append(f"{item.name:<10} {item.cell.name:<13} at ({box.left:.2f}, {box.bottom:.2f}) um, "
+                       f"{box.width():.2f} x {box.height():.2f} um")
+    (folder / "dac10" / f"{top.name}_block.txt").write_text("\n".join(summary) + "\n")
+    return ["dac10_trial", spec.name]
 
 
 # BUILD
@@ -186,7 +278,8 @@ def build(sizes, out, templates=None, root=None):
         check_counts(committed, spec)
         check_slices(committed)
         names = write_schematics(committed, templates, scratch)
-        names += draw_cells(committed, templates, scratch)
+        names += draw_cells(committed, templates, scratch, spec.max_transistors)
+        names += write_top(committed, scratch)
     except (BuildError, schematic.SchematicError, ValueError) as error:
         _remove_views(out, scratch)
         raise BuildError(str(error)) from None
@@ -205,7 +298,8 @@ def build(sizes, out, templates=None, root=None):
 
 
 def _remove_views(out, scratch=None):
-    for folder, suffix in (("gds", ".gds"), ("schematic", ".spice"), ("xschem", ".sch"), ("dac10", "_floor.png")):
+    for folder, suffix in (("gds", ".gds"), ("schematic", ".spice"), ("xschem", ".sch"), ("xschem", ".sym"),
+                           ("dac10", "_floor.png"), ("dac10", "_block.txt")):
         for path in (out / folder).glob(f"dac10*{suffix}"):
             path.unlink()
     if scratch is not None:
@@ -251,5 +345,45 @@ def plot_floor(spec, path):
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
+
+
+def plot_block(top, path):
+    """Outlines of the placed cells and the block's own wiring on met2 to met5."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch, Rectangle
+
+    layout = top.layout()
+    colours = {tech.MET2: "tab:cyan", tech.MET3: "tab:green", tech.MET4: "tab:red", tech.MET5: "tab:purple"}
+    bounds = top.dbbox()
+    figure, axis = plt.subplots(figsize=(10, 10 * bounds.height() / bounds.width() + 0.6))
+    for layer, colour in colours.items():
+        for shape in top.shapes(layout.layer(*layer)).each():
+            box = shape.dbbox()
+            axis.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), facecolor=colour,
+                                     edgecolor=colour, alpha=0.4, linewidth=0.2))
+    for instance in top.each_inst():
+        box = instance.dbbox()
+        axis.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), fill=False, edgecolor="black",
+                                 linewidth=0.8))
+        name = layout.cell(instance.cell_index).name.replace("dac10_", "")
+        axis.text(box.center().x, box.center().y, name, ha="center", va="center", fontsize=6, rotation=90
+                  if box.height() > 2 * box.width() else 0)
+    axis.set_xlim(bounds.left - 2, bounds.right + 2)
+    axis.set_ylim(bounds.bottom - 2, bounds.top + 2)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"{top.name}: {bounds.width():.1f} x {bounds.height():.1f} um", fontsize=9)
+    names = {tech.MET2: "met2", tech.MET3: "met3", tech.MET4: "met4", tech.MET5: "met5"}
+    axis.legend(handles=[Patch(color=colour, alpha=0.4, label=names[layer]) for layer, colour in colours.items()],
+                loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=7, frameon=False)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
     plt.close(figure)
     return path

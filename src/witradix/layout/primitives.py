@@ -310,3 +310,44 @@ def guard_ring(cell, x1, y1, x2, y2, width=RING_WIDTH):
         ):
             box(cell, layer, *bx)
     return metals
+
+
+# HIGH-RESISTANCE POLY RESISTOR
+
+def res_high_po(cell, x, y, length, vertical=True):
+    """A sky130_fd_pr__res_high_po_0p35 whose body starts at (x, y), centred across its width, and runs
+    length um up (vertical) or to the right, with a poly head, licon slot, li1, mcons and met1 at each end.
+
+    The length is the kit's L, from one slot's inner edge to the other's, which is also the span of the
+    resistor marker. Returns the met1 boxes of the head at (x, y) and of the far head.
+    """
+    if length <= 0 or abs(t.snap(length) - length) > 1e-9:
+        raise ValueError(f"resistor length {length} um is not a positive multiple of {t.GRID} um")
+
+    def place(layer, along1, across1, along2, across2):
+        if vertical:
+            box(cell, layer, x + across1, y + along1, x + across2, y + along2)
+        else:
+            box(cell, layer, x + along1, y + across1, x + along2, y + across2)
+
+    half = t.RES_W / 2
+    outer = t.RES_HEAD - t.RES_SLOT_ENC
+    place(t.POLY, -outer, -half, length + outer, half)
+    place(t.POLY_RES, 0.0, -half, length, half)
+    for enclosure, layer in ((t.RES_PSDM_ENC, t.PSDM), (t.RES_NPC_ENC, t.NPC)):
+        place(layer, -outer - enclosure, -half - enclosure, length + outer + enclosure, half + enclosure)
+    rpm_half = max(half + t.RES_RPM_ENC, t.RES_RPM_W / 2)
+    place(t.RPM, -outer - t.RES_RPM_ENC, -rpm_half, length + outer + t.RES_RPM_ENC, rpm_half)
+
+    # the li1 covers each head exactly, as Magic's xpc does
+    heads = []
+    slot = t.RES_SLOT_W / 2
+    for start, stop in ((-t.RES_SLOT_L, 0.0), (length, length + t.RES_SLOT_L)):
+        place(t.LICON, start, -slot, stop, slot)
+        if vertical:
+            li = (x - half, y + start - t.RES_SLOT_ENC, x + half, y + stop + t.RES_SLOT_ENC)
+        else:
+            li = (x + start - t.RES_SLOT_ENC, y - half, x + stop + t.RES_SLOT_ENC, y + half)
+        box(cell, t.LI1, *li)
+        heads.append(li_to_met1(cell, *li))
+    return heads[0], heads[1]

@@ -126,3 +126,20 @@ def snap_down(value):
 
 def snap_up(value):
     return round(math.ceil(value / GRID - 1e-9) * GRID, 6)
+
+
+# HIGH-RESISTANCE POLY
+RPM = (86, 20)
+POLY_RES = (66, 13)         # resistor marker, from one contact slot to the other
+
+RES_W = 0.35                # sky130_fd_pr__res_high_po_0p35
+RES_HEAD = 2.16             # poly head that holds the slot
+RES_SLOT_W = 0.19
+RES_SLOT_L = 2.0
+RES_SLOT_ENC = 0.08
+RES_SPACE = 0.48            # to any other poly or diffusion
+RES_RPM_ENC = 0.2
+RES_RPM_W = 1.27
+RES_PSDM_ENC = 0.11
+RES_NPC_ENC = 0.095
+IMPLANT_SPACE = 0.38        # nsdm.1, psdm.1

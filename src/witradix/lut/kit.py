@@ -84,6 +84,20 @@ class Kit:
                            f"(it has {', '.join(self.sections)})")
         return corner
 
+    def section(self, corner):
+        """The lines of one corner of the library with its includes made absolute. ngspice reads every section's
+        files for a .lib line, which takes several seconds, so a short deck includes its own corner's files."""
+        self.check_corner(corner)
+        text = self.library.read_text()
+        found = re.search(rf"^\.lib\s+{re.escape(corner)}\s*$(.*?)^\.endl", text, re.MULTILINE | re.DOTALL)
+        if found is None:
+            raise KitError(f"{self.library}: section {corner} has no .endl")
+        lines = []
+        for line in found.group(1).splitlines():
+            include = re.match(r"^\.include\s+\"?([^\"\s]+)\"?", line)
+            lines.append(f'.include "{self.combined / include.group(1)}"' if include else line)
+        return [line for line in lines if line.strip() and not line.startswith("*")]
+
     def mismatch_corner(self, corner):
         return self.check_corner(f"{corner}_mm")
 

@@ -20,6 +20,7 @@ DRIVER_LENGTH = 0.15
 FANOUT = 4                            # switch gate over driver input capacitance
 DRIVER_GRID = 0.05                    # um
 DRIVER_LEAST = 0.42                   # um, the narrowest width the kit bins
+DRIVER_DEVICES = 8
 PASSES = 60                           # fixed-point passes of one set of node voltages
 SETTLED = 1e-5                        # V
 VDS_RANGE = (0.1, 1.8)                # V, where the tables end
@@ -67,8 +68,9 @@ class Stack:
 
     def transistors(self):
         """Devices of every slice, of the bias and of the vcas capacitor, a finger counted as a device of its
-        own."""
-        count = sum(len(kind.sources) * (kind.cascode.fingers + 2 * kind.switch.fingers + 4) for kind in self.slices)
+        own. A slice's drivers are two inverters on one path and a pass gate and an inverter on the other."""
+        count = sum(len(kind.sources) * (kind.cascode.fingers + 2 * kind.switch.fingers + DRIVER_DEVICES)
+                    for kind in self.slices)
         bias = self.bias
         count += (self.reference_cascode.fingers + bias.mirror_count + bias.pmos_diode.fingers
                   + bias.pmos_mirror.fingers + bias.diode.fingers)

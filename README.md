@@ -15,12 +15,14 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 | command | what it does |
 |---|---|
 | `make` | the main job: installs the package, builds the lookup tables, sizes dac10, builds the views from the committed sizes, runs the layout check and the sign-off, prints the open items |
-| `make test` | installs the package with pytest, builds from source (lookup tables, sizes and views), runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, and prints the time of each step and the open items |
+| `make test` | installs the package with pytest, builds from source (lookup tables, sizes and views), runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, compares the extracted block with the sizing (`make second`), and prints the time of each step and the open items |
 | `witradix lut --device nfet_01v8 --corners tt,ss,ff` | ngspice lookup tables of one device at every corner and at the temperatures of the limits file, written to build/lut with a CSV summary and plots, and the unit cell's figures at every point (doc/lut.rst) |
 | `witradix size spec/dac10.toml` | every size of dac10 from the lookup tables and the redundancy solver, written to build/dac10/sizes.json with a summary first (doc/sizing.rst) |
 | `witradix build design/dac10/sizes.json --out build` | every view that the committed sizes give: the xschem schematics filled with the sizes (build/xschem), their netlists and the array netlist (build/schematic), and the layouts (build/gds); a failed build leaves none behind (doc/layout.rst) |
 | `witradix check-layout GDS` | the project's layout check of an array: a closed p-tap guard ring, a dummy row or column beyond every side, and each source's centroid within 3 unit pitches of the array centre |
 | `witradix strips design/dac10/sizes.json` | constraint (4) of the committed counts with each source shifted by the drop along the array's vss strips, at every point (doc/layout.rst) |
+| `witradix second NETLIST...` | full scale and the gate-line filter's corner at tt 27 C, and the unit drains and the cascode line at ss 125 C, of a dac10 netlist against the sizing; `make second` runs it on the extracted block (doc/block.rst) |
+| `python3 -m witradix.bench.slice_step` | a step of one slice schematic over its source with the transient load: switch-gate edges, the dip of the cascode's drain, the unit drain's movement and the settling (doc/block.rst) |
 | `witradix currents NETLIST` | each source's current in a netlist of dac10_array (schematic or extracted) at tt 27 C, and the 8-unit cell ratio against the sizing's (doc/layout.rst) |
 | `witradix signoff` | `signoff run signoff/dac10.toml` |
 | `witradix radix --bits 12 --sigma 0.075 --lambda 4` | the alpha table of equation (8), with the fewest sources whose behavioural yield reaches 99 % over 20000 converters (seed 1) |
@@ -49,13 +51,10 @@ the new file over and commit it.
 | dac10_array | the 13 sources of the committed sizes in common centroid about the array centre, the replica reference group in the middle, dummy rows and columns and the guard ring |
 | dac10_unit | the unit current cell of the committed sizes, one nfet_01v8 of W = 7 um, L = 1 um |
 | dac10_cell8 | the multi-unit cell, one nfet_01v8 of eight unit widths (W = 56 um), L = 1 um |
-| dac10_slice | cascode, switch pair and driver for the largest first-cut source, a layout probe |
+| dac10_slice0 to dac10_slice6 | the seven slice types: cascode, switch pair and two matched driver paths |
+| dac10_bias | reference cascode, gate-line filter, cascode bias branch and vcas filter with its MOS capacitor |
 | dac10_trial | the first eight first-cut sources (L = 0.5 um) with a replica reference group, drawn by the generator of dac10_array, a layout probe and the target of the layout faults |
-| dac10 | not drawn yet (signoff/pending) |
-
-`witradix build` also fills the schematics of the seven slice types (dac10_slice0 to dac10_slice6) and of the
-bias (dac10_bias: reference cascode, cascode bias branch, gate-line filter and vcas filter). Their layouts come
-with the block.
+| dac10 | the block: dac10_array, one slice a source and the bias, 1702 transistors (doc/block.rst) |
 
 Every current-source device lies in the widest width bin of nfet_01v8 (W of 7 um or more), because narrower
 cells did not track their units across corners.
