@@ -158,6 +158,39 @@ def test_block_holds_the_sized_transistor_count(built, design):
     assert count <= design["area"]["transistor_cap"]
 
 
+def test_block_labels_every_port_on_metal_in_its_top_cell(built, design):
+    import klayout.db as kdb
+
+    out, _ = built
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / "dac10.gds"))
+    top = layout.cell("dac10")
+    found = set()
+    for layer, purpose in ((70, 5), (71, 5)):
+        index = layout.find_layer(layer, purpose)
+        if index is not None:
+            found |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    bits = len(design["sources"])
+    assert found == {"vdd", "vss", "iref", "outp", "outn"} | {f"d[{k}]" for k in range(bits)}
+
+
+@pytest.mark.parametrize("fingers, cap, refused", [(3, 3, False), (4, 3, True)])
+def test_transistor_cap(fingers, cap, refused):
+    import klayout.db as kdb
+
+    from witradix.layout import primitives, tech
+
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("dac10")
+    primitives.mos(cell, 0.0, 0.0, 1.0, 0.15, fingers=fingers)
+    if refused:
+        with pytest.raises(builder.BuildError, match=f"{fingers} transistors, over the cap of {cap}"):
+            builder.check_count(cell, cap)
+    else:
+        assert builder.check_count(cell, cap) == fingers
+
+
 # REFUSALS
 
 def assert_nothing_left(out):

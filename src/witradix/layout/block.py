@@ -17,7 +17,7 @@ RAIL_SPACE = 1.6            # met5 spacing
 TIE = 3.0                   # met5 over the array's top and bottom ring
 PIN = 1.0                   # pin height at the top edge
 TOP_GAP = 2.0               # last rail to the top edge
-VIA_MARGIN = 0.1            # via3 and via4 grids keep this much more than the enclosure rules
+VIA_MARGIN = 0.1            # via3 grids keep this much more than the enclosure rules
 RAILS = (("vss", 2.0), ("vcasf", 1.6), ("vdd", 2.0), ("outn", 3.2), ("outp", 3.2))
 PORT_RAILS = ("vdd", "vss", "outp", "outn")
 
@@ -26,7 +26,7 @@ PORT_RAILS = ("vdd", "vss", "outp", "outn")
 class Placed:
     name: str
     cell: object
-    x: float                # where the cell's lower left corner lands
+    x: float                # the instance's displacement
     y: float
     ports: dict             # net in the block -> pad box in the block
 
@@ -52,30 +52,27 @@ def _grid(x1, x2, size, space, margin):
     return [t.snap(first + index * (size + space)) for index in range(count)]
 
 
+def via_grid(cell, name, layer, size, space, box, margin_x, margin_y):
+    xs = _grid(box[0], box[2], size, space, margin_x)
+    ys = _grid(box[1], box[3], size, space, margin_y)
+    if not xs or not ys:
+        raise ValueError(f"no {name} fits in {box}")
+    half = size / 2
+    for x in xs:
+        for y in ys:
+            p.box(cell, layer, x - half, y - half, x + half, y + half)
+
+
 def via3_grid(cell, box):
     """via3 over the met3 and met4 overlap box."""
     margin = max(t.VIA3_M3_ENC_END, t.VIA3_M4_ENC) + VIA_MARGIN
-    xs = _grid(box[0], box[2], t.VIA3_W, t.VIA3_SPACE, margin)
-    ys = _grid(box[1], box[3], t.VIA3_W, t.VIA3_SPACE, margin)
-    if not xs or not ys:
-        raise ValueError(f"no via3 fits in {box}")
-    half = t.VIA3_W / 2
-    for x in xs:
-        for y in ys:
-            p.box(cell, t.VIA3, x - half, y - half, x + half, y + half)
+    via_grid(cell, "via3", t.VIA3, t.VIA3_W, t.VIA3_SPACE, box, margin, margin)
 
 
 def via4_grid(cell, box):
     """via4 where a vertical met4 stub crosses a horizontal met5 rail: box is the crossing, so the stub's
     edges bound x and the rail's edges bound y."""
-    xs = _grid(box[0], box[2], t.VIA4_W, t.VIA4_SPACE, t.VIA4_M4_ENC)
-    ys = _grid(box[1], box[3], t.VIA4_W, t.VIA4_SPACE, t.VIA4_M5_ENC)
-    if not xs or not ys:
-        raise ValueError(f"no via4 fits in {box}")
-    half = t.VIA4_W / 2
-    for x in xs:
-        for y in ys:
-            p.box(cell, t.VIA4, x - half, y - half, x + half, y + half)
+    via_grid(cell, "via4", t.VIA4, t.VIA4_W, t.VIA4_SPACE, box, t.VIA4_M4_ENC, t.VIA4_M5_ENC)
 
 
 def stub_span(pad):

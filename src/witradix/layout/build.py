@@ -147,6 +147,14 @@ def write_schematics(committed, templates, folder):
     return written
 
 
+def check_count(top, cap):
+    """The transistors of the drawn block, refused over the cap."""
+    count = block.transistors(top)
+    if count > cap:
+        raise BuildError(f"{top.name} holds {count} transistors, over the cap of {cap}")
+    return count
+
+
 # TOP SCHEMATIC
 
 TOP = "dac10"
@@ -242,9 +250,7 @@ def draw_cells(committed, templates, folder, cap):
     spec = array_spec(committed)
     layout = new_layout()
     top, placed = block.draw(layout, committed, spec)
-    count = block.transistors(top)
-    if count > cap:
-        raise BuildError(f"{top.name} holds {count} transistors, over the cap of {cap}")
+    count = check_count(top, cap)
     names = sorted({layout.cell(index).name for index in top.each_child_cell()}) + [top.name]
     for name in names:
         write_gds(layout, layout.cell(name), folder / "gds" / f"{name}.gds")

@@ -14,7 +14,7 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 
 | command | what it does |
 |---|---|
-| `make` | the main job: installs the package, builds the lookup tables, sizes dac10, builds the views from the committed sizes, runs the layout check and the sign-off, prints the open items |
+| `make` | the main job: installs the package, builds the lookup tables, sizes dac10, builds the views from the committed sizes, runs the layout check and the sign-off, compares the extracted block with the sizing, prints the open items |
 | `make test` | installs the package with pytest, builds from source (lookup tables, sizes and views), runs the layout check and pytest, prints the behavioural yields, then makes one whole sign-off run on what it has just built, compares the extracted block with the sizing (`make second`), and prints the time of each step and the open items |
 | `witradix lut --device nfet_01v8 --corners tt,ss,ff` | ngspice lookup tables of one device at every corner and at the temperatures of the limits file, written to build/lut with a CSV summary and plots, and the unit cell's figures at every point (doc/lut.rst) |
 | `witradix size spec/dac10.toml` | every size of dac10 from the lookup tables and the redundancy solver, written to build/dac10/sizes.json with a summary first (doc/sizing.rst) |
