@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from importlib import resources
 from pathlib import Path
@@ -9,10 +8,7 @@ import pytest
 from witradix.layout import array, build
 from witradix.lut.kit import Kit
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("xschem") is None,
-                                reason="needs ngspice and xschem")
-
-SIZES = Path("design/dac10/sizes.json")
+SIZES = Path(__file__).resolve().parents[1] / "design" / "dac10" / "sizes.json"
 LSB_SHARE = 0.1             # the deck's bound on the idle output, in LSB
 
 

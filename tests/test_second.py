@@ -117,3 +117,24 @@ def test_netlist_without_the_block_fails(tmp_path):
     (tmp_path / "other.spice").write_text(".subckt other a b\nr1 a b 1k\n.ends\n")
     with pytest.raises(BenchError, match="no .subckt dac10"):
         second.ports(tmp_path / "other.spice")
+
+
+# KIT SECTION
+
+def test_kit_section_includes_its_own_corner_files():
+    from pathlib import Path
+
+    from witradix.lut.kit import Kit
+
+    lines = Kit().section("ss")
+    includes = [line.split('"')[1] for line in lines if line.startswith(".include")]
+    assert includes and all(Path(path).is_file() for path in includes)
+    assert any(path.endswith("parameters_fet_ss.spice") for path in includes)
+    assert not any("_tt" in Path(path).name for path in includes)
+
+
+def test_kit_section_of_an_unknown_corner_fails():
+    from witradix.lut.kit import Kit, KitError
+
+    with pytest.raises(KitError):
+        Kit().section("nokit")

@@ -27,7 +27,7 @@ def triangle(time, centre, half_width, height):
 
 def waves(dips=(0.2, 0.15), moves=(1e-4, 2e-4), taus=(0.3e-9, 0.4e-9), current=5e-4, stop=41e-9, top=VDD,
           drift=0.0):
-    """A slice's run drawn by hand: d rises at 1 ns and falls at 21 ns, both in 50 ps."""
+    """A synthetic slice run: d rises at 1 ns and falls at 21 ns, both in 50 ps."""
     time = np.arange(0, stop + STEP / 2, STEP)
     d = ramp(time, 1e-9, 50e-12, 0, VDD) - ramp(time, 21e-9, 50e-12, 0, VDD)
     gp = ramp(time, 1.1e-9, 200e-12, 0, top) - ramp(time, 21.1e-9, 100e-12, 0, top)

@@ -169,7 +169,7 @@ def draw(layout, committed, spec):
         cells.append((f"xslice{index}", cell, ports, {"src": f"src{index}", "d": f"d[{index}]", "vcas": "vcasf"}))
     row_width = sum(cell.dbbox().width() for _, cell, _, _ in cells) + CELL_GAP * len(cells)
     row_width += 3 * STUB * len(PORT_RAILS)
-    tracks_needed = len(order) + 3
+    tracks_needed = len(order) + 3          # the drains, ref_d, ref_g and vg
     y_row = t.snap(y_array + FAN_GAP + (tracks_needed - 1) * FAN_PITCH + FAN_WIDTH / 2 + CELL_GAP)
     cursor = t.snap(-row_width / 2)
     placed = []
@@ -199,7 +199,8 @@ def draw(layout, committed, spec):
         y = t.snap(y + width + RAIL_SPACE)
     y_top = t.snap(y - RAIL_SPACE + TOP_GAP)
     stubs = [(net, box) for item in placed for net, box in item.ports.items() if net in rails]
-    draw_rails(top, rails, stubs, min(x_left, placed[0].x), max(x_right, x_end))
+    row_left = placed[0].cell.dbbox().left + placed[0].x
+    draw_rails(top, rails, stubs, min(x_left, row_left), max(x_right, x_end))
 
     # VSS TIES
     straps = array.strap_boxes(plan, spec.unit_width)

@@ -144,7 +144,8 @@ def build(kit, device_name, corners, temps, out, axes=None, jobs=None, seed=1, c
 
     runs = plan(device, corners, temps, axes, seed)
     folders = out / "runs" / device.name
-    jobs = max(1, jobs or os.cpu_count() or 1)
+    # the cores this process may run on, which taskset can hold below the machine's count
+    jobs = max(1, jobs or len(os.sched_getaffinity(0)))
     results = {}
     start = time.monotonic()
     log(f"lut {device.name}: {len(runs)} ngspice runs on {jobs} cores")
