@@ -91,7 +91,8 @@ A slice holds the cascode on the filtered cascode line vcasf, the switch pair an
 row of 7 um fingers with a switch at each end, and a cascode of more than 25 fingers folds into two rows. The
 drivers are two matched paths from d: two inverters to the gate of the outp switch (gp), and an always-on pass
 gate and an inverter to the gate of the outn switch (gn). The two paths are drawn as mirror images, so gp and gn
-carry 1.661 fF and 1.653 fF of wiring in slice0 and 4.494 fF and 4.536 fF in slice6 (``signoff extract``).
+carry 1.661 fF and 1.653 fF of wiring in slice0 and 4.494 fF and 4.536 fF in slice6 (``signoff extract`` of the
+slices as drawn in commit 3b76e5e).
 
 The bias holds the reference cascode, the gate-line filter Rg from iref to vg, the cascode bias branch (16
 mirror devices on vg, the pfet pair and the vcas diode) and the vcas filter Rc with its MOS capacitor of 72
@@ -118,7 +119,9 @@ The slice's drivers were checked on the slice schematics before the block was dr
 ``python3 -m witradix.bench.slice_step`` puts one slice over its source (the kit's nfet with the source's cell
 count, drain junctions as drawn in the array, gate and vcas held at the sizing's voltages), loads each output
 with 250 ohm to vdd and 1 pF to vss, and drives d with 50 ps edges. Source 12 has the largest slice and the
-largest unit-drain node, and source 0 the smallest.
+largest unit-drain node, and source 0 the smallest. The table comes from runs of that command on the tree of
+commit 871076c. The unmatched row was run once on the same slice schematic with a scratch copy of its netlist
+in which the pass gate was removed and the third inverter driven from d.
 
 .. list-table:: Slice transients (edges 10 % to 90 %, in ps; skew of gp against gn at vdd / 2)
    :header-rows: 1
@@ -179,10 +182,11 @@ Sign-off
 --------
 
 dac10 and each cell it places pass the kit's KLayout deck and Magic's rules, and LVS with pins and device
-sizes, resistors included. dac10 is extracted with parasitics "c". Magic's resistance extraction of the array
+sizes, resistors included, in the sign-off of the .ci/runs of commits 3b76e5e and 871076c. dac10 is extracted with parasitics "c". Magic's resistance extraction of the array
 alone took 44 min, and the block holds the array, so the block keeps "c" (signoff/pending,
 witradix:tool:pex_rc_dac10). The bias alone went through the resistance extraction in 14 s with both resistors
-and the MOS capacitor.
+and the MOS capacitor, in a one-off sign-off run of dac10_bias with parasitics "rc" on the bias of commit
+3b76e5e.
 
 The fault shorted_cascode joins drain and source of one cascode finger of source 12's slice with met1, and LVS
 of dac10 fails.
@@ -216,8 +220,9 @@ pair drawn the wrong way round fails the run (``tests/test_fullscale.py``).
      - 1.0065 (1.007)
      - 1.0068 (1.009)
 
-The sizing's prediction is in brackets, and the row is 0.85 mA to 1.15 mA. Both outputs gave the same current
-to the printed digits at every point, and the idle output carried 25 pA to 1 nA.
+The sizing's prediction is in brackets, and the row is 0.85 mA to 1.15 mA. The figures come from the sign-off
+of the .ci/run of commit 3b76e5e, and that of 871076c gave the same. Both outputs gave the same current to the
+printed digits at every point, and the idle output carried 25 pA to 1 nA.
 
 Second simulations
 ------------------
@@ -250,13 +255,59 @@ that the sign-off does not compare with the sizing:
      - 20 mV
 
 Each bound fails a factor of 2 and a swapped output. The largest difference of a unit drain was 2.5 mV, at
-source 0.
+source 0. The figures come from ``make second`` in the .ci/runs of commits 3b76e5e and 871076c, which agree.
+Rg of the kit's device (36.06 kohm at tt 27 C, below) and the measured corner give 195 pF on the gate line,
+against the sizing's 223 pF with its 32.65 kohm, so the two differences partly cancel.
+
+CI budget
+---------
+
+``make test`` prints the time of each step. The install of the packages is timed only as part of the whole
+``.ci/run``. The sign-off step holds DRC, LVS and extraction of every cell, the nine full-scale runs and the four
+faults, which signoff runs side by side. The plan's budget is in brackets.
+
+.. list-table:: Step times of .ci/run on a fresh clone, minutes
+   :header-rows: 1
+
+   * - step
+     - 8 cores
+     - 2 cores (``taskset -c 0,1``)
+   * - lookup tables
+     - 2.8
+     - 10.4
+   * - sizing, build and layout check
+     - 1.1
+     - 1.0
+   * - pytest
+     - 3.0 (3)
+     - 2.9 (4)
+   * - behavioural yields
+     - 0.2
+     - 0.2
+   * - sign-off: DRC, LVS, extraction, 9 full-scale runs, 4 faults
+     - 7.9 (18 for all three rows)
+     - 11.5 (34 for all three rows)
+   * - second simulations, with their own extraction
+     - 2.0
+     - 1.7
+   * - whole .ci/run, install included
+     - 17.1 (28)
+     - 28.0 (52)
+
+The 8-core column comes from the .ci/run of commit 3b76e5e and the 2-core column from that of commit 871076c.
+The later commit adds tests, moves the rails' left end and makes the lookup tables run as many workers as
+taskset allows (the 8-core run already had 8). Within the sign-off step the checks took 356 s (DRC), 88 s (LVS),
+88 s (extraction), 105 s (benches) and 116 s (faults) on 8 cores, and 458 s, 457 s, 476 s, 491 s and 197 s on 2.
+The lookup tables, sizing and build take 3.9 and 11.4 minutes without the install, against the plan's 7 and 14
+with it. The benches still to come (43 linearity runs, 3 noise and 3 settling runs) will take most of what is
+left of the budget.
 
 Known gaps
 ----------
 
 - The sizing gives the filter resistors the resistance of the generic high-resistance poly model. The kit's
   sky130_fd_pr__res_high_po_0p35, which the schematics and the layout use, gave 36.06 kohm for Rg against the
-  sizing's 32.65 kohm, and 326.2 kohm for Rc against 292.4 kohm at tt 27 C, and the fold adds 1.9 % to Rc. The
+  sizing's 32.65 kohm, and 326.2 kohm for Rc against 292.4 kohm at tt 27 C, and the fold adds 1.9 % to Rc
+  (one-off ngspice runs of the schematic's and the extracted bias's resistors). The
   vcas filter's time constant is about 14 % over the sizing's figure, which is its own limit of 10 us at ss
   125 C. That moves the start-up time and the filters' noise corners, not the DC point.

@@ -171,8 +171,9 @@ It holds 1013 devices and 351 dummies. With the slices, the bias and the vcas fi
 outp switch, a pass gate and an inverter on the path to the outn switch). The summed gate area of the current
 sources is 49810 um2. The floor plan and gate area come from a second run of ``witradix size spec/dac10.toml``
 on the tree of commit 230ab56, whose placement pairs the odd device of the reference group like that of any
-other net. The transistor count comes from a run on the tree of this change, whose drivers gained the pass gate
-and the third inverter. Every other figure of the file came out as before in both runs.
+other net. The transistor count comes from the sizing step of the .ci/runs of commits 3b76e5e and 871076c, whose
+drivers gained the pass gate and the third inverter, and which the sign-off's rebuilt check found equal to the
+committed file. Every other figure of the file came out as before in both runs.
 
 .. list-table:: Slices (switch and driver L = 0.15 um, cascode L = 0.25 um, fingers of 7 um)
    :header-rows: 1

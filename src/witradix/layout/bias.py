@@ -280,6 +280,11 @@ def draw(layout, committed, name="dac10_bias"):
     for tap in taps:
         p.box(cell, t.MET1, tap[2], tap[1], ring_right, tap[3])
     p.box(cell, t.MET1, vss_x - STUB_W / 2, pad_y, vss_x + STUB_W / 2, ring_top)
+
+    # the drawn resistors and fingers, measured back, must be the committed ones
+    problems = check(cell, committed)
+    if problems:
+        raise ValueError(f"{name} does not match the sizes: " + "; ".join(problems))
     return cell, ports
 
 
