@@ -169,7 +169,9 @@ in which the pass gate was removed and the third inverter driven from d.
      - 0.165
      - 1.39 / 0.61
 
-Every switch-gate edge is under 120 ps. The dip of the cascode's drain is recharged in about 0.5 ns, and that
+Every switch-gate edge of the slice bench is under 100 ps. In the whole extracted block at ss 125 C (one
+transient of the 511 to 512 step in the review of the block) source 12's gates rose in 120 ps and 119 ps, with
+a skew of 27.9 ps on the falling edge. The dip of the cascode's drain is recharged in about 0.5 ns, and that
 sets the slice's settling. The unit drain of source 12 moves by 0.12 mV, but its slow tail (about 2.5 ns) still
 reaches 0.67 uA at ss 125 C, 69 % of the band of 0.98 uA. With the first cut's unmatched paths (gn one inverter
 earlier) the skew grows to 22 ps to 42 ps, the dip to 244 mV, the tail to 0.995 uA, just outside the band, and
@@ -197,8 +199,10 @@ Full scale
 The full-scale bench (``src/witradix/bench/fullscale.sp``) holds outp and outn at vdd - 0.125 V and sinks 10 uA
 into iref from an ideal bench source. It takes one operating point with every d high and one with every d low,
 and prints I(outp) of the first and I(outn) of the second as full_scale_ma, both judged by the full_scale row.
-The idle output of each point must carry less than a tenth of an LSB. That is less than source 0, so a switch
-pair drawn the wrong way round fails the run (``tests/test_fullscale.py``).
+The idle output of each point must carry less than a fortieth of an LSB, about a sixth of one unit. A switch
+pair of any source drawn the wrong way round fails the run, and so does a pair whose two switches both follow d,
+which leaves half of source 0 on the idle output (``tests/test_fullscale.py``). The first cut of the bench took a
+tenth of an LSB, which the review of the block (B2) showed to pass the second case.
 
 .. list-table:: Full scale of the extracted dac10 (mA)
    :header-rows: 1
@@ -227,8 +231,8 @@ printed digits at every point, and the idle output carried 25 pA to 1 nA.
 Second simulations
 ------------------
 
-``witradix second`` (``make second``) runs on the netlist of ``signoff extract`` and holds three kinds of figure
-that the sign-off does not compare with the sizing:
+``witradix second`` (``make second``) runs on the netlist of ``signoff extract`` and holds the figures that the
+sign-off does not compare with the sizing:
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +248,10 @@ that the sign-off does not compare with the sizing:
    * - gate-line filter corner at tt 27 C, v(vg) / v(iref) down 3 dB
      - 22.6 kHz
      - 21.8 kHz
+     - a factor of 1.25
+   * - vcas filter corner at tt 27 C, v(vcasf) / v(vcas) down 3 dB
+     - 16.9 kHz
+     - 18.4 kHz
      - a factor of 1.25
    * - unit drains at ss 125 C, outputs at 1.333 V
      - 0.2077 V (source 9) to 0.4020 V (source 0)
@@ -308,6 +316,11 @@ Known gaps
 - The sizing gives the filter resistors the resistance of the generic high-resistance poly model. The kit's
   sky130_fd_pr__res_high_po_0p35, which the schematics and the layout use, gave 36.06 kohm for Rg against the
   sizing's 32.65 kohm, and 326.2 kohm for Rc against 292.4 kohm at tt 27 C, and the fold adds 1.9 % to Rc
-  (one-off ngspice runs of the schematic's and the extracted bias's resistors). The
-  vcas filter's time constant is about 14 % over the sizing's figure, which is its own limit of 10 us at ss
-  125 C. That moves the start-up time and the filters' noise corners, not the DC point.
+  (one-off ngspice runs of the schematic's and the extracted bias's resistors). The extracted block's vcas
+  filter corner is 16.9 kHz against the sizing's 18.4 kHz at tt 27 C, so its time constant is about 9 % over the
+  sizing's figure, which sits at the sizing's own limit of 10 us at ss 125 C. That moves the start-up time and
+  the filters' noise corners, not the DC point. The sizing's resistor model is not changed here.
+- The vcas stub of every slice runs beside the outp stub, so outp couples 57.7 fF onto vcasf and outn 8.8 fF
+  (review of the block, B3). The SFDR bench will show whether that matters against its stretch row.
+- Full scale overshoots to 1.145 mA (ss 125 C) to 1.202 mA (ff -40 C) at power-up and is within 0.1 % from 70 us
+  to 86 us (review of the block, B5). The datasheet is not written yet.

@@ -380,11 +380,12 @@ measurement model, and N3 and N4 by reading the sign-off command's help.
        check measured 3e-5 to 5.5e-4 LSB and can see no output resistance.
      - medium
      - The full-scale bench holds I(outp) with every d high and I(outn) with every d low to the full_scale
-       row, and the idle output must carry less than a tenth of an LSB, which is less than source 0. The
+       row, and the idle output must carry less than a fortieth of an LSB, about a sixth of one unit. The
        direct codes run with the 250 ohm loads and are held within 0.1 LSB of the summation.
      - The first half now, by the full_scale row on the extracted dac10 at tt, ss and ff and at -40, 27 and
-       125 C, and by ``tests/test_fullscale.py::test_swapped_switch_pair_of_the_smallest_source_fails`` and
-       ``test_idle_output_bound``. The second half later, by the linearity bench's direct codes.
+       125 C, and by ``tests/test_fullscale.py::test_swapped_switch_pair_of_the_smallest_source_fails``,
+       ``test_both_switches_of_the_smallest_source_following_d_fail`` and ``test_idle_output_bound``. The second
+       half later, by the linearity bench's direct codes.
    * - N4
      - The settling bench read its patterns from the linearity bench's weights, but the sign-off gives every
        run its own folder, empties the build folder and runs a fault's row alone, so that bench would find no
@@ -408,3 +409,81 @@ These held in the reviewer's schematic-level decks, without wire parasitics:
   24.6 pA/rtHz at tt 27 C against the sizing's 25.3.
 - The ascending measurement loop gave an INL of 94 LSB. Doubling source 2 gave a DNL of only 0.72 LSB, and
   doubling source 7 or above about 14 LSB.
+
+Review of the drawn block
+-------------------------
+
+The drawn dac10 departs from the plan in three places: its drivers are an inverter pair to the outp switch and
+a pass gate and an inverter to the outn switch, it is signed off with parasitics "c" rather than "rc"
+(witradix:tool:pex_rc_dac10), and the bias and the slices sit in a row above the array that is wider than the
+array, under met5 rails. It had the same kind of review as the plan, by one reviewer with no part in it, who read
+the plan, the limits, *The block*, *Layout*, *Sizing* and the generators, and ran ngspice decks on the extracted
+block (parasitics "c") and on the schematic with the kit's continuous models, one run at a time. No wire
+resistance, supply inductance, Monte Carlo, linearity or SFDR run was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Nothing run on the drawn block checked the vcas filter. With the 72 fingers of the MOS capacitor deleted
+       from the extracted netlist, ``witradix second`` still passed, because it read only the DC of vcasf, and
+       .noise of that netlist gave 89.1 pA/rtHz at 1 MHz at tt 27 C against 24.95 for the intact block.
+     - medium
+     - Measure the vcas filter's corner, v(vcasf) / v(vcas), in the AC run that ``witradix second`` already
+       makes, within a factor of 1.25 of the sizing's.
+     - Now, by ``witradix second`` (16.9 kHz against 18.4 kHz) and
+       ``tests/test_second.py::test_vcas_corner_just_past_or_without_its_capacitor_fails``. The same netlist
+       without the capacitor gives 582 kHz and fails.
+   * - B2
+     - The full-scale bench passed a slice whose two switches both follow d on source 0. With xslice0's outn
+       switch driven from gp, the idle outn carried 0.0716 uA at tt 27 C and 0.0743 uA at ff 125 C, under the
+       bound of a tenth of an LSB (0.098 uA), and the run exited 0. On source 1 the same fault failed.
+     - low
+     - An idle bound well under one unit, still far above the off switches' leakage (0.99 nA at ff 125 C).
+     - Now, by a bound of a fortieth of an LSB (24.6 nA) in the bench and
+       ``tests/test_fullscale.py::test_both_switches_of_the_smallest_source_following_d_fail``.
+   * - B3
+     - outp couples 57.7 fF onto vcasf and outn 8.8 fF, because the vcas stub of each slice runs beside the outp
+       stub. With the outputs driven by +1 V and -1 V at the full-scale code (tt 27 C), vcasf moved 2.0 mV
+       (0.41 mV in the schematic) and the differential current 5.49 uA at 100 kHz (2.20 uA), which scales to an
+       HD2 near -69 dBc on the transient load, against -77 dBc for the schematic. This is a hand estimate, not
+       a transient.
+     - low
+     - Give vcas a slot flanked by the supplies, away from both outputs, and hold the two couplings equal.
+     - Not built. The slot order also sets which output the d line runs beside. The SFDR bench (a stretch row,
+       on signoff/pending) will measure it, and *The block* lists it.
+   * - B4
+     - In the whole extracted block at ss 125 C, source 12's gates rose in 120 ps and 119 ps with a falling
+       skew of 27.9 ps, where *The block* gave only the slice bench's 97 ps, 99 ps and 20.9 ps.
+     - low
+     - State the block's own edges beside the slice bench's.
+     - Now, in *The block*, "Drivers".
+   * - B5
+     - At power-up (vdd ramped over 10 us, d high, transient load) full scale overshot to 1.145 mA at ss 125 C,
+       1.164 mA at tt 27 C and 1.202 mA at ff -40 C, 28 us to 30 us in, and was within 0.1 % of its final value
+       from 86 us, 77 us and 70 us.
+     - low
+     - Give the start-up time and the overshoot in the datasheet.
+     - Later, by the datasheet (witradix:view:datasheet on signoff/pending). *The block* lists it.
+
+These held in the reviewer's runs on the extracted block:
+
+- The 511 to 512 step and back, with the transient load, 50 ps edges and patterns pre-corrected with nominal
+  weights, settled within 0.5 LSB in 1.62 ns and 1.24 ns at ss 125 C, 1.56 ns and 1.28 ns at tt 27 C, and
+  1.57 ns and 1.27 ns at ff -40 C. The tail (about 0.37 ns) comes from the middle sources of slice0, so the
+  slice bench's sources 0 and 12 do not bound the block's settling, which the settling bench will measure.
+- On that step the common nodes dipped by 152 mV (source 12) and 156 mV (source 11), vcasf by 0.85 mV at most,
+  vg by 0.03 mV to 0.04 mV, and src12 moved by 0.40 mV.
+- Output noise at 1 MHz and the full-scale code was 24.95 pA/rtHz at tt 27 C, 25.07 at ff -40 C and 24.50 at
+  ss 125 C (25.18 and 25.21 on the schematic), so the block's wiring adds nothing measurable.
+- Full scale, the idle currents and the DC at ss 125 C agree with *The block*. Power-up reached the normal
+  operating point at all three corners.
+- The fault shorted_cascode touches only the first source and drain strips of source 12's upper cascode row.
+- By hand, source 12's met3 fan-out drops 4.6 mV to 5.5 mV at 0.5 mA, and the array's return over the left tie
+  and the vss rail 5 mV to 7 mV, against margins of at least 97 mV.

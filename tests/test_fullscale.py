@@ -9,7 +9,7 @@ from witradix.layout import array, build
 from witradix.lut.kit import Kit
 
 SIZES = Path(__file__).resolve().parents[1] / "design" / "dac10" / "sizes.json"
-LSB_SHARE = 0.1             # the deck's bound on the idle output, in LSB
+LSB_SHARE = 1 / 40          # the deck's bound on the idle output, in LSB
 
 
 @pytest.fixture(scope="module")
@@ -56,6 +56,22 @@ def test_swapped_switch_pair_of_the_smallest_source_fails(tmp_path, schematics):
     (tmp_path / "dac10.spice").write_text(swapped)
     code, _, log = run(tmp_path, schematics, top=tmp_path / "dac10.spice")
     assert code == 1
+    assert "outn carries" in log
+
+
+def test_both_switches_of_the_smallest_source_following_d_fail(tmp_path, schematics):
+    # source 0 alone gets a copy of slice0 whose outn switch takes gp, so both switches conduct with d high
+    slice0 = (schematics / "dac10_slice0.spice").read_text()
+    broken, count = re.subn(r"^(XMsn outn) gn ", r"\1 gp ", slice0.replace(".subckt dac10_slice0 ",
+                                                                        ".subckt dac10_slice0_both "),
+                            flags=re.MULTILINE)
+    assert count == 1
+    top = (schematics / "dac10.spice").read_text()
+    top, count = re.subn(r"^(xslice0 .*) dac10_slice0$", r"\1 dac10_slice0_both", top, flags=re.MULTILINE)
+    assert count == 1
+    (tmp_path / "dac10.spice").write_text(top + "\n" + broken)
+    code, values, log = run(tmp_path, schematics, top=tmp_path / "dac10.spice")
+    assert code == 1, log
     assert "outn carries" in log
 
 

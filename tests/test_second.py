@@ -4,7 +4,7 @@ import pytest
 from witradix.bench import second
 from witradix.bench.second import BenchError
 
-FIGURES = {"full_scale": {"sized_ma": 1.007, "sized_hz": 21820.0},
+FIGURES = {"full_scale": {"sized_ma": 1.007, "sized_hz": 21820.0, "sized_cascode_hz": 18360.0},
            "nodes": {"sized": {"src12": 0.2105, "vcasf": 0.8853}}}
 
 
@@ -60,9 +60,9 @@ def test_missing_or_garbled_value_fails(tmp_path, text):
 
 # BOUNDS
 
-def verdicts(full_scale=1.007, corner=21820.0, src12=0.2105, vcasf=0.8853):
+def verdicts(full_scale=1.007, corner=21820.0, cascode=18360.0, src12=0.2105, vcasf=0.8853):
     return {figure.name.split()[0] + figure.name.split()[1]: figure.agrees
-            for figure in second.compare(full_scale, corner, {"src12": src12, "vcasf": vcasf}, FIGURES)}
+            for figure in second.compare(full_scale, corner, cascode, {"src12": src12, "vcasf": vcasf}, FIGURES)}
 
 
 def test_sized_figures_agree():
@@ -87,6 +87,17 @@ def test_corner_just_inside(scale):
 @pytest.mark.parametrize("scale", [1.26, 1 / 1.26, 2.0, 0.5])
 def test_corner_just_past_fails(scale):
     assert not verdicts(corner=21820.0 * scale)["gatefilter"]
+
+
+@pytest.mark.parametrize("scale", [1.24, 1 / 1.24])
+def test_vcas_corner_just_inside(scale):
+    assert verdicts(cascode=18360.0 * scale)["vcasfilter"]
+
+
+@pytest.mark.parametrize("scale", [1.26, 1 / 1.26, 25.0])
+def test_vcas_corner_just_past_or_without_its_capacitor_fails(scale):
+    # without the MOS capacitor only the cascodes' gates load vcasf, about 25 times less
+    assert not verdicts(cascode=18360.0 * scale)["vcasfilter"]
 
 
 @pytest.mark.parametrize("shift", [0.019, -0.019])

@@ -1,7 +1,7 @@
 dac10 full-scale bench
 * Every d high steers the whole array to outp, every d low to outn. Both outputs are held at vdd - 0.125 V.
-* The idle output must carry under a tenth of an LSB, less than the smallest source, so that a switch pair
-* drawn the wrong way round fails the run.
+* The idle output must carry under a fortieth of an LSB, a sixth of one unit, so that a switch pair drawn the
+* wrong way round fails the run, and so does one whose two switches both follow d.
 
 .param supply={vdd} level={vdd}
 Vdd vdd 0 {supply}
@@ -47,14 +47,14 @@ echo "idle_outn_ua = $&idle_n_ua"
 echo "idle_outp_ua = $&idle_p_ua"
 echo "points = 2"
 
-let bound_n = op1.high_p / 1023 * 0.1
-let bound_p = low_n / 1023 * 0.1
+let bound_n = op1.high_p / 1023 / 40
+let bound_p = low_n / 1023 / 40
 if abs(op1.high_n) >= bound_n
-  echo "fullscale: outn carries $&idle_n_ua uA with every d high, over a tenth of an LSB"
+  echo "fullscale: outn carries $&idle_n_ua uA with every d high, over a fortieth of an LSB"
   quit 1
 end
 if abs(low_p) >= bound_p
-  echo "fullscale: outp carries $&idle_p_ua uA with every d low, over a tenth of an LSB"
+  echo "fullscale: outp carries $&idle_p_ua uA with every d low, over a fortieth of an LSB"
   quit 1
 end
 .endc

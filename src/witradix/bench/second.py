@@ -82,8 +82,9 @@ def full_scale_deck(figures, names):
     body += [".control", "set wr_singlescale", "set wr_vecnames", "op", "let fs = -i(voutp) * 1e3",
              'echo "full_scale_ma = $&fs" > values.txt',
              "ac dec 40 100 100meg", "let ratio = vm(xdut.vg) / vm(iref)", "wrdata filter.txt ratio",
+             "let ratio = vm(xdut.vcasf) / vm(xdut.vcas)", "wrdata cascode.txt ratio",
              ".endc", ".end"]
-    return "witradix second: full scale and gate-line filter\n" + "\n".join(body) + "\n"
+    return "witradix second: full scale and both filters\n" + "\n".join(body) + "\n"
 
 
 def node_deck(figures, names, nodes):
@@ -134,7 +135,8 @@ def sized_figures(sizes, root):
         figures = {
             "full_scale": {"kit": kit, "process": fs_point.process, "temp": fs_point.temp,
                            "vdd": fs_point.vdd, "sized_ma": data["full_scale"]["mA"][FULL_SCALE_POINT],
-                           "sized_hz": data["noise"]["points"][FULL_SCALE_POINT]["corner_hz"]},
+                           "sized_hz": data["noise"]["points"][FULL_SCALE_POINT]["corner_hz"],
+                           "sized_cascode_hz": data["stack"]["vcas_filter"]["points"][FULL_SCALE_POINT]["corner_hz"]},
             "nodes": {"kit": kit, "process": node_point.process, "temp": node_point.temp,
                       "vdd": node_point.vdd, "output": data["stack"]["output_V"][NODE_POINT],
                       "sized": {**{source.net: committed.nodes[NODE_POINT][source.index]["drain"]
@@ -146,13 +148,15 @@ def sized_figures(sizes, root):
     return figures
 
 
-def compare(full_scale_ma, corner_hz, nodes, figures):
+def compare(full_scale_ma, corner_hz, cascode_hz, nodes, figures):
     """Every figure against the sizing's."""
     sized = figures["full_scale"]
     result = [Figure("full scale mA (tt 27 C)", full_scale_ma, sized["sized_ma"], f"{FULL_SCALE_AGREE:.0%}",
                      abs(full_scale_ma / sized["sized_ma"] - 1) <= FULL_SCALE_AGREE),
               Figure("gate filter corner Hz", corner_hz, sized["sized_hz"], f"x {CORNER_AGREE:g}",
-                     1 / CORNER_AGREE <= corner_hz / sized["sized_hz"] <= CORNER_AGREE)]
+                     1 / CORNER_AGREE <= corner_hz / sized["sized_hz"] <= CORNER_AGREE),
+              Figure("vcas filter corner Hz", cascode_hz, sized["sized_cascode_hz"], f"x {CORNER_AGREE:g}",
+                     1 / CORNER_AGREE <= cascode_hz / sized["sized_cascode_hz"] <= CORNER_AGREE)]
     for node, value in nodes.items():
         target = figures["nodes"]["sized"][node]
         result.append(Figure(f"{node} V (ss 125 C)", value, target, f"{NODE_AGREE * 1e3:g} mV",
@@ -161,7 +165,7 @@ def compare(full_scale_ma, corner_hz, nodes, figures):
 
 
 def measure(netlists, sizes, folder, root=None):
-    """Full scale and the gate-line filter at tt 27 C, and the stack voltages at ss 125 C, of a dac10 netlist
+    """Full scale and the corners of the gate-line and vcas filters at tt 27 C, and the stack voltages at ss 125 C, of a dac10 netlist
     (the first file; the others hold the cells it places) against the sizing."""
     root = Path(root) if root is not None else Path.cwd()
     netlists = [Path(path) for path in netlists]
@@ -174,11 +178,12 @@ def measure(netlists, sizes, folder, root=None):
 
     run = folder / "tt"
     run.mkdir(parents=True, exist_ok=True)
-    for stale in ("values.txt", "filter.txt"):
+    for stale in ("values.txt", "filter.txt", "cascode.txt"):
         (run / stale).unlink(missing_ok=True)
     spice.run(run, full_scale_deck({**figures["full_scale"], "netlists": netlists}, names), name="second")
     full_scale_ma = read_values(run / "values.txt", ["full_scale_ma"])["full_scale_ma"]
     corner_hz = corner(run / "filter.txt")
+    cascode_hz = corner(run / "cascode.txt")
 
     run = folder / "ss"
     run.mkdir(parents=True, exist_ok=True)
@@ -186,4 +191,4 @@ def measure(netlists, sizes, folder, root=None):
     nodes = list(figures["nodes"]["sized"])
     spice.run(run, node_deck({**figures["nodes"], "netlists": netlists}, names, nodes), name="second")
     values = read_values(run / "values.txt", nodes)
-    return compare(full_scale_ma, corner_hz, values, figures)
+    return compare(full_scale_ma, corner_hz, cascode_hz, values, figures)

@@ -21,7 +21,7 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 | `witradix build design/dac10/sizes.json --out build` | every view that the committed sizes give: the xschem schematics filled with the sizes (build/xschem), their netlists and the array netlist (build/schematic), and the layouts (build/gds); a failed build leaves none behind (doc/layout.rst) |
 | `witradix check-layout GDS` | the project's layout check of an array: a closed p-tap guard ring, a dummy row or column beyond every side, and each source's centroid within 3 unit pitches of the array centre |
 | `witradix strips design/dac10/sizes.json` | constraint (4) of the committed counts with each source shifted by the drop along the array's vss strips, at every point (doc/layout.rst) |
-| `witradix second NETLIST...` | full scale and the gate-line filter's corner at tt 27 C, and the unit drains and the cascode line at ss 125 C, of a dac10 netlist against the sizing; `make second` runs it on the extracted block (doc/block.rst) |
+| `witradix second NETLIST...` | full scale and the corners of the gate-line and vcas filters at tt 27 C, and the unit drains and the cascode line at ss 125 C, of a dac10 netlist against the sizing; `make second` runs it on the extracted block (doc/block.rst) |
 | `python3 -m witradix.bench.slice_step` | a step of one slice schematic over its source with the transient load: switch-gate edges, the dip of the cascode's drain, the unit drain's movement and the settling (doc/block.rst) |
 | `witradix currents NETLIST` | each source's current in a netlist of dac10_array (schematic or extracted) at tt 27 C, and the 8-unit cell ratio against the sizing's (doc/layout.rst) |
 | `witradix signoff` | `signoff run signoff/dac10.toml` |
