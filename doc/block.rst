@@ -10,7 +10,8 @@ cascode line run across the slices as met5 rails.
    :width: 100%
 
 The picture is written by ``witradix build`` (``build/dac10/dac10_floor.png``) and shows the outlines of the
-placed cells and the block's own wiring. The block measures 379.1 um by 419.0 um.
+placed cells and the block's own wiring. The block measures 379.1 um by 419.0 um (``build/dac10/dac10_block.txt``
+of the .ci/run of commit 889b966).
 
 Ports
 -----
@@ -184,9 +185,11 @@ Sign-off
 --------
 
 dac10 and each cell it places pass the kit's KLayout deck and Magic's rules, and LVS with pins and device
-sizes, resistors included, in the sign-off of the .ci/runs of commits 3b76e5e and 871076c. dac10 is extracted with parasitics "c". Magic's resistance extraction of the array
-alone took 44 min, and the block holds the array, so the block keeps "c" (signoff/pending,
-witradix:tool:pex_rc_dac10). The bias alone went through the resistance extraction in 14 s with both resistors
+sizes, resistors included, in the sign-off of the .ci/runs of commits 3b76e5e, 871076c and 889b966. dac10 is extracted with parasitics "c". Magic's resistance extraction of the block went through, resistors and
+capacitor included, but took 3365 s (56 min) in a one-off run of the sign-off's extraction on the block of commit
+3b76e5e, so the block keeps "c" (signoff/pending, witradix:tool:pex_rc_dac10). On the netlist of that run the
+full-scale bench gave 1.00538 mA on both outputs at tt 27 C, against 1.00668 mA with "c" (-0.13 %), in one
+ngspice run of 20 min. The later commits moved only the rails' left end. The bias alone went through the resistance extraction in 14 s with both resistors
 and the MOS capacitor, in a one-off sign-off run of dac10_bias with parasitics "rc" on the bias of commit
 3b76e5e.
 
@@ -225,7 +228,7 @@ tenth of an LSB, which the review of the block (B2) showed to pass the second ca
      - 1.0068 (1.009)
 
 The sizing's prediction is in brackets, and the row is 0.85 mA to 1.15 mA. The figures come from the sign-off
-of the .ci/run of commit 3b76e5e, and that of 871076c gave the same. Both outputs gave the same current to the
+of the .ci/run of commit 3b76e5e, and those of 871076c and 889b966 gave the same. Both outputs gave the same current to the
 printed digits at every point, and the idle output carried 25 pA to 1 nA.
 
 Second simulations
@@ -263,7 +266,8 @@ sign-off does not compare with the sizing:
      - 20 mV
 
 Each bound fails a factor of 2 and a swapped output. The largest difference of a unit drain was 2.5 mV, at
-source 0. The figures come from ``make second`` in the .ci/runs of commits 3b76e5e and 871076c, which agree.
+source 0. The figures come from ``make second`` in the .ci/run of commit 889b966. The runs of commits 3b76e5e
+and 871076c, which did not yet measure the vcas filter, gave the same for the rest.
 Rg of the kit's device (36.06 kohm at tt 27 C, below) and the measured corner give 195 pF on the gate line,
 against the sizing's 223 pF with its 32.65 kohm, so the two differences partly cancel.
 
