@@ -212,11 +212,6 @@ def test_a_slice_source_or_point_not_in_the_sizes_is_refused(tmp_path, arguments
         slice_step.bench(*arguments, tmp_path, SIZES, root=ROOT)
 
 
-def test_an_unknown_model_set_is_refused(tmp_path):
-    with pytest.raises(StepError, match="no model set"):
-        slice_step.bench("slice6", 12, "ss 125 C", tmp_path, SIZES, root=ROOT, models="nokit")
-
-
 def test_a_kit_not_installed_is_refused(tmp_path):
     for name in ("spec/dac10.toml", "signoff/dac10.limits.toml", "design/dac10/sizes.json"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from importlib import resources
 from pathlib import Path
@@ -22,10 +21,6 @@ STILL = 0.1                  # largest spread of the output current over that en
 EDGE = (0.1, 0.9)            # of the supply, for the switch-gate edge times
 DEPART = 1e-3                # of the supply, the most that d may stray while it holds a level
 RISE, FALL = 1, -1
-
-# The sizing's tables come from the kit's continuous models (combined). The binned models of the ngspice folder
-# give source 12 about 35 % more current at the same gate voltage at ss 125 C, so they are only a cross-check.
-MODELS = ("combined", "ngspice")
 
 
 class StepError(ValueError):
@@ -232,7 +227,7 @@ def device_line(name, net, gate, device, width, length, count):
             f"ad={drain_area:.6g} pd={drain_perimeter:.6g} as={source_area:.6g} ps={source_perimeter:.6g} m={count}")
 
 
-def bench(slice_name, source_index, point_name, folder, sizes, netlist=None, root=None, models=MODELS[0]):
+def bench(slice_name, source_index, point_name, folder, sizes, netlist=None, root=None):
     """Write the deck's include for one slice, source and point; returns the LSB and the sizing's figures there."""
     root = Path(root) if root is not None else Path.cwd()
     try:
@@ -251,16 +246,9 @@ def bench(slice_name, source_index, point_name, folder, sizes, netlist=None, roo
         raise StepError(f"point {point_name!r} is not one of {', '.join(points)}")
     point = points[point_name]
     try:
-        kit = Kit(spec.kit)
+        models = Kit(spec.kit).section(point.process)
     except KitError as error:
         raise StepError(str(error)) from None
-    if models not in MODELS:
-        raise StepError(f"no model set {models!r}, only {', '.join(MODELS)}")
-    library = kit.root / "libs.tech" / models / "sky130.lib.spice"
-    if not library.is_file():
-        raise StepError(f"kit {spec.kit} has no {library.relative_to(kit.root)}")
-    if point.process not in re.findall(r"^\.lib\s+(\S+)", library.read_text(), re.MULTILINE):
-        raise StepError(f"{library.name} of kit {spec.kit} has no section {point.process}")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -287,7 +275,7 @@ def bench(slice_name, source_index, point_name, folder, sizes, netlist=None, roo
     except KeyError as error:
         raise StepError(f"{sizes}: no figure {error.args[0]!r} at {point.name}") from None
     width = source.m * committed.array.unit.width
-    lines = [f'.lib "{library}" {point.process}', f".temp {point.temp:g}",
+    lines = models + [f".temp {point.temp:g}",
              f".param vdd = {figures['vdd']:g} vg = {figures['vg']:g} vcas = {figures['vcas']:g}",
              f".param load = {spec.load:g} cap = {spec.capacitance:g}",
              f'.include "{Path(netlist).resolve()}"',
@@ -298,9 +286,9 @@ def bench(slice_name, source_index, point_name, folder, sizes, netlist=None, roo
     return lsb, figures
 
 
-def run(slice_name, source_index, point_name, folder, sizes, netlist=None, root=None, models=MODELS[0]):
+def run(slice_name, source_index, point_name, folder, sizes, netlist=None, root=None):
     """One transient of a slice over one of its sources; the figures with the sizing's own beside them."""
-    lsb, sized = bench(slice_name, source_index, point_name, folder, sizes, netlist, root, models)
+    lsb, sized = bench(slice_name, source_index, point_name, folder, sizes, netlist, root)
     (Path(folder) / DATA).unlink(missing_ok=True)
     deck = resources.files("witradix.bench").joinpath("slice_step.sp").read_text()
     try:
@@ -322,12 +310,10 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path, help="folder of the run")
     parser.add_argument("--sizes", default="design/dac10/sizes.json")
     parser.add_argument("--netlist", type=Path, help="slice netlist in place of the one the sizes fill")
-    parser.add_argument("--models", choices=MODELS, default=MODELS[0],
-                        help="the kit's library, the continuous one that the sizing uses or the binned one")
     arguments = parser.parse_args(argv)
     try:
         figures = run(arguments.slice, arguments.source, arguments.point, arguments.out, arguments.sizes,
-                      arguments.netlist, models=arguments.models)
+                      arguments.netlist)
     except StepError as error:
         print(f"slice_step: {error}", file=sys.stderr)
         return 1

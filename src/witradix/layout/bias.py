@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from witradix.layout import primitives as p
+from witradix.layout.cells import new_cell
 from witradix.layout import tech as t
 
 PORTS = ("vdd", "vss", "iref", "ref_d", "vg", "vcas", "vcasf")
@@ -34,14 +35,6 @@ GATE_INSET = 0.6            # capacitor diffusion's left end to the vcasf riser
 
 def _finger(fet):
     return fet.width / fet.fingers
-
-
-def _new_cell(layout, name):
-    if abs(layout.dbu - t.DBU) > 1e-12:
-        raise ValueError(f"layout has dbu {layout.dbu}, the bias is drawn on {t.DBU}")
-    if layout.has_cell(name):
-        raise ValueError(f"cell {name} is already in the layout")
-    return layout.create_cell(name)
 
 
 def _centre(rect):
@@ -108,7 +101,7 @@ def _check_devices(committed):
 
 def draw(layout, committed, name="dac10_bias"):
     _check_devices(committed)
-    cell = _new_cell(layout, name)
+    cell = new_cell(layout, name)
     bias = committed.bias
     mirror, reference, diode = bias.mirror, committed.reference_cascode, bias.diode
     capacitor = committed.vcas_filter.capacitor
