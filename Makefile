@@ -33,6 +33,7 @@ layout:
 check-layout:
 	$(WITRADIX) check-layout $(ARRAYS)
 	$(WITRADIX) strips $(SIZES)
+	$(WITRADIX) constraint $(SIZES)
 
 pytest:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests

@@ -123,9 +123,11 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        Now, by ``witradix build``, which reads only the committed file and is what ``make layout`` runs.
        ``tests/test_build.py`` builds from the committed file into a scratch folder.
 
-       Later, by the double_mid_source fault, not planted yet and kept on signoff/pending. Note that
-       ``witradix build`` refuses counts that break constraint (4), and doubling a source from 7 up breaks it
-       at that source, so the fault cannot rebuild through ``witradix build`` as the plan words it.
+       Now, by the double_mid_source fault (tests/faults/double_mid_source.patch), whose ``[[fault]]`` entry
+       fails on ``spec:dnl``. It doubles source 7 in the committed file and rebuilds with ``make layout`` only.
+       Doubling a source from 7 up breaks constraint (4) at that source, so the gate on the committed counts
+       is ``witradix constraint``, which ``make check-layout`` runs. ``witradix build`` draws such counts and
+       prints a line that names the source and the point where the constraint fails.
    * - R6
      - If ``make test`` calls ``make``, the sign-off runs twice. The review puts that at about 87 minutes
        against the budget of 60.
@@ -360,8 +362,15 @@ measurement model, and N3 and N4 by reading the sign-off command's help.
        of source 0 is a gap. The bench's weights are held against the project's Fig. 4 model fed the same
        run's per-source currents, identical except for decisions inside the operating point's numerical noise
        (about 1e-3 LSB), with the same INL.
-     - Later, by the linearity bench's weight test. The bench is not built, and dac10:spec:inl and
-       dac10:spec:dnl stay on signoff/pending.
+     - Now, by the linearity bench (*Linearity of the extracted block*). Every run compares its weights with
+       the model's on its own currents and stops when a weight differs with no decision inside 1e-3 LSB, or
+       when the INL of the two differs by more than 0.01 LSB. Only a residue of more than g units is printed
+       as a gap. ``tests/test_linearity.py::test_comparator_gives_the_model_weights_on_the_hand_cases``,
+       ``test_weights_against_outn_fail_the_model_comparison``,
+       ``test_weights_measured_from_source_zero_up_fail_the_model_comparison``,
+       ``test_a_weight_that_differs_on_a_tie_is_accepted``, ``test_gap_just_past_g`` and
+       ``test_bench_on_the_schematic_block_agrees_with_the_model`` hold these, and the fault
+       ascending_measurement must fail the inl row.
    * - N2
      - An operating point after an alter took 0.21 to 0.23 s on the 1437-transistor netlist with each plot
        destroyed and 0.49 to 0.55 s when 100 to 200 plots piled up. A linearity run of 99 to 177 points and the
@@ -371,8 +380,10 @@ measurement model, and N3 and N4 by reading the sign-off command's help.
        point count and seconds per point, and keep a 2-core column in the CI budget, measured with
        ``taskset -c 0,1``.
      - Now, in part, by the step times that ``make test`` prints on 8 cores and under ``taskset -c 0,1`` (*The
-       block*, "CI budget"), and by the full-scale bench's point count. Later, by the linearity and settling
-       benches' own timing lines.
+       block*, "CI budget"), by the full-scale bench's point count, and by the linearity bench, which destroys
+       each point's plot once read (``tests/test_linearity.py::test_session_reads_a_divider``), reuses a
+       pattern's point (``test_a_pattern_met_twice_is_one_point``) and prints its point count and seconds per
+       point. Later, by the settling bench's own timing lines.
    * - N3
      - Two checks that cannot fail. With every d high and then every d low, I(outp) + I(outn) is the total
        current either way, so a swapped switch pair passes (0.999352 mA both ways at ss 125 C with source 12's
@@ -385,7 +396,10 @@ measurement model, and N3 and N4 by reading the sign-off command's help.
      - The first half now, by the full_scale row on the extracted dac10 at tt, ss and ff and at -40, 27 and
        125 C, and by ``tests/test_fullscale.py::test_swapped_switch_pair_of_the_smallest_source_fails``,
        ``test_both_switches_of_the_smallest_source_following_d_fail`` and ``test_idle_output_bound``. The second
-       half later, by the linearity bench's direct codes.
+       half now, by the linearity bench's eight direct codes with the 250 ohm loads at every corner and
+       sample, which stop the run above 0.1 LSB, and by
+       ``tests/test_linearity.py::test_direct_bend_just_inside_and_past``,
+       ``test_direct_bend_ignores_gain_and_offset`` and ``test_direct_bend_refuses_garbled_sets``.
    * - N4
      - The settling bench read its patterns from the linearity bench's weights, but the sign-off gives every
        run its own folder, empties the build folder and runs a fault's row alone, so that bench would find no

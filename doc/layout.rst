@@ -73,8 +73,11 @@ pfet pair and the vcas diode) and the vcas filter with its MOS capacitor on vcas
 written by the build, because it places one slice a source.
 
 Before anything is drawn, the committed counts are checked against constraint (4) at every point, with the
-cell ratios and spreads that the sizing wrote and its spread margin. A missing or garbled sizes file, a count
-that breaks the constraint, or a template that does not fit stops the build with a message that names it.
+cell ratios and spreads that the sizing wrote and its spread margin. Counts that break the constraint are
+still drawn, with a printed line that names the first source and point where it fails, so that a fault can
+plant them (double_mid_source). The gate is ``witradix constraint``, which ``make check-layout`` runs and which
+fails on such counts. A missing or garbled sizes file, a figure that the check cannot judge, or a template
+that does not fit stops the build with a message that names it.
 The views are made in a scratch folder and moved into place only when all of them are made. A failed build
 also removes the views of an earlier one, so that a stale view is never signed off.
 

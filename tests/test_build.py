@@ -260,23 +260,105 @@ def cells_allowed(index):
     return cells
 
 
+def constraint(sizes, capsys, monkeypatch):
+    """Exit code and output lines of witradix constraint, run from the project folder."""
+    from witradix import cli
+
+    monkeypatch.chdir(ROOT)
+    code = cli.main(["constraint", str(sizes)])
+    printed = capsys.readouterr()
+    return code, printed.out.splitlines(), printed.err
+
+
+def resized(tmp_path, index, cells):
+    def edit(data):
+        source = next(item for item in data["sources"] if item["index"] == index)
+        source["cells"], source["units"] = cells, cells * source["m"]
+    return variant(tmp_path, edit)
+
+
+def test_committed_counts_meet_constraint_4(capsys, monkeypatch):
+    code, lines, _ = constraint(SIZES, capsys, monkeypatch)
+    assert code == 0
+    assert lines == [f"CONSTRAINT PASS {SIZES}: 13 sources meet constraint (4) at 9 points"]
+
+
 @pytest.mark.parametrize("index", [5, 9])
-def test_a_source_one_cell_past_constraint_4_is_refused(tmp_path, index):
+def test_a_source_one_cell_past_constraint_4_is_refused(tmp_path, capsys, monkeypatch, index):
     allowed = cells_allowed(index)
     committed = next(item for item in json.loads(SIZES.read_text())["sources"] if item["index"] == index)
     assert committed["cells"] <= allowed
 
-    def resized(cells):
-        def edit(data):
-            source = next(item for item in data["sources"] if item["index"] == index)
-            source["cells"], source["units"] = cells, cells * source["m"]
-        return variant(tmp_path, edit)
+    code, lines, _ = constraint(resized(tmp_path, index, allowed), capsys, monkeypatch)
+    assert code == 0 and lines[-1].startswith("CONSTRAINT PASS")
+    code, lines, _ = constraint(resized(tmp_path, index, allowed + 1), capsys, monkeypatch)
+    assert code == 1
+    assert lines[-1] == "CONSTRAINT FAIL"
+    assert re.fullmatch(rf"fail: .*sizes\.json: source {index} \({allowed + 1} cells of m\d+\) "
+                        r"breaks constraint \(4\) at .* C: .*", lines[0])
 
-    inside = read_sizes(resized(allowed))
-    builder.check_counts(inside, read_spec(ROOT / inside.data["spec"], ROOT))
-    with pytest.raises(builder.BuildError, match=rf"source {index} \(.*breaks constraint \(4\)"):
-        builder.build(resized(allowed + 1), tmp_path / "past", root=ROOT)
-    assert_nothing_left(tmp_path / "past")
+
+@pytest.mark.parametrize("sizes, words", [
+    (CASES / "size_sizes_garbled.json", "not a JSON file"),
+    (CASES / "nothing.json", "no sizes file"),
+])
+def test_constraint_fails_on_a_missing_or_garbled_file(capsys, monkeypatch, sizes, words):
+    code, lines, error = constraint(sizes, capsys, monkeypatch)
+    assert code == 2
+    assert lines == ["CONSTRAINT ERROR"]
+    assert words in error
+
+
+def negative_ratio(data):
+    data["unit"]["cells"]["m8"]["ratio"]["tt 27 C"] = -1.0
+
+
+def no_cell(data):
+    source = next(item for item in data["sources"] if item["index"] == 3)
+    source["cells"], source["units"] = 0, 0
+
+
+@pytest.mark.parametrize("edit, words", [
+    (negative_ratio, "current of cell type m8 at tt 27 C"),
+    (no_cell, "source 3 has no cell"),
+])
+def test_figures_the_constraint_cannot_judge_stop_the_build(tmp_path, capsys, monkeypatch, edit, words):
+    sizes = variant(tmp_path, edit)
+    with pytest.raises(builder.BuildError, match=words):
+        builder.build(sizes, tmp_path / "out", root=ROOT, say=pytest.fail)
+    assert_nothing_left(tmp_path / "out")
+    code, lines, error = constraint(sizes, capsys, monkeypatch)
+    assert code == 2 and lines == ["CONSTRAINT ERROR"] and words in error
+
+
+def test_build_draws_a_doubled_source_7_with_a_warning(tmp_path, capsys, monkeypatch, built, design):
+    """The counts of the fault double_mid_source: source 7 at 28 cells of m8 instead of 14."""
+    from witradix import cli
+
+    sizes = resized(tmp_path, 7, 28)
+    out = tmp_path / "out"
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["build", str(sizes), "--out", str(out)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    warnings = [line for line in lines if line.startswith("warning:")]
+    assert len(warnings) == 1
+    assert re.match(r"warning: .*sizes\.json: source 7 \(28 cells of m8\) breaks constraint \(4\) at ", warnings[0])
+
+    # 14 more cells of eight units on src7, the other sources as committed
+    doubled, committed = (subckt(folder / "schematic" / "dac10_array.spice") for folder in (out, built[0]))
+    assert value(committed["Xsrc7"], "m") == 14 and value(doubled["Xsrc7"], "m") == 28
+    assert value(doubled["Xsrc7"], "W") == pytest.approx(8 * design["unit"]["W_um"])
+    for source in design["sources"]:
+        if source["index"] != 7:
+            assert value(doubled[f"X{source['net']}"], "m") == source["cells"]
+
+    plan = array.frame(builder.array_spec(read_sizes(sizes)))
+    drains = [device.drain for row in plan.rows for island in row.islands for device in island]
+    assert drains.count("src7") == 28
+    assert len(gate_boxes(out / "gds" / "dac10_array.gds")) == plan.devices + plan.dummies
+    summary = (out / "dac10" / "dac10_block.txt").read_text()
+    count, cap = map(int, re.search(r"(\d+) transistors \(cap (\d+)\)", summary).groups())
+    assert design["area"]["transistors"] + 14 <= count <= cap
 
 
 def test_cli_names_the_missing_file(tmp_path):

@@ -101,6 +101,14 @@ def test_correct_names_saturated_weights():
     assert "sources 1, 3" in result.stdout
 
 
+def test_correct_prints_the_residues_of_a_measured_file():
+    result = witradix("correct", os.path.join(CASES, "weights_measured.json"), 4)
+    assert result.returncode == 0, result.stderr
+    assert "weights of linearity tt" in result.stdout
+    rows = [line.split() for line in result.stdout.splitlines() if line[:1].isdigit()]
+    assert [(row[0], row[3]) for row in rows] == [("3", "1.750"), ("2", "0.500"), ("1", "0.250"), ("0", "0.000")]
+
+
 @pytest.mark.parametrize("code", [-1, 8])
 def test_correct_refuses_a_code_out_of_range(code):
     result = witradix("correct", os.path.join(CASES, "weights_redundant.json"), code)

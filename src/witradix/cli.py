@@ -9,13 +9,33 @@ def build(args):
     from witradix.layout.build import BuildError, build as run
 
     try:
-        names = run(args.sizes, args.out, args.schematics)
+        names = run(args.sizes, args.out, args.schematics, say=lambda line: print(line, flush=True))
     except BuildError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for name in names:
         print(f"built {name}")
     print((Path(args.out) / "dac10" / "dac10_block.txt").read_text(), end="")
+    return 0
+
+
+def constraint(args):
+    from witradix.layout.build import BuildError, constraint_break, read_committed
+
+    try:
+        committed, spec = read_committed(args.sizes)
+        broken = constraint_break(committed, spec)
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        print("CONSTRAINT ERROR")
+        return 2
+    if broken is not None:
+        print(f"fail: {broken}")
+        print("CONSTRAINT FAIL")
+        return 1
+    points = len(committed.array.unit_currents)
+    print(f"CONSTRAINT PASS {args.sizes}: {len(committed.array.sources)} sources meet constraint (4) at {points} "
+          "points")
     return 0
 
 
@@ -120,9 +140,13 @@ def correct(args):
     patterns, residue = model.precorrect(table, [args.code], bits)
     pattern = patterns[0]
     print(f"code {args.code} of {bits} bits, {len(table)} sources, weight sum {sum(table):g}")
-    print("source  weight  switch")
+    if measured.run:
+        print(f"weights of {measured.run}")
+    left = measured.residues
+    print("source  weight  switch" + ("  residue (units of source 0)" if left else ""))
     for index in range(len(table) - 1, -1, -1):
-        print(f"{index:<6}  {table[index]:<6g}  {'outp' if pattern[index] else 'outn'}")
+        print(f"{index:<6}  {table[index]:<6g}  {'outp' if pattern[index] else 'outn'}"
+              + (f"    {left[index]:.3f}" if left else ""))
     print("pattern " + "".join("1" if on else "0" for on in pattern[::-1]) + " (most significant source first, 1 = outp)")
     print(f"residue {residue[0]:.4f}")
     if measured.saturated:
@@ -208,6 +232,10 @@ def main(argv=None):
     sub.add_argument("--schematics", default="xschem",
                      help="folder of the xschem templates (default: xschem)")
     sub.set_defaults(run=build)
+
+    sub = commands.add_parser("constraint", help="constraint (4) of the committed counts at every point")
+    sub.add_argument("sizes", help="committed sizes, e.g. design/dac10/sizes.json")
+    sub.set_defaults(run=constraint)
 
     sub = commands.add_parser("check-layout", help="guard ring, dummy rows and source centroids of an array's GDS")
     sub.add_argument("gds", nargs="+")

@@ -6,6 +6,10 @@ class RedundancyError(ValueError):
     pass
 
 
+class ConstraintBroken(RedundancyError):
+    pass
+
+
 def conventional_sigma(bits):
     """sigma_u/I_u of equation (2): 0.5 LSB INL at 3 sigma for a binary converter."""
     if not isinstance(bits, int) or isinstance(bits, bool) or bits < 1:
@@ -195,7 +199,8 @@ def margins(design, point):
 
 
 def check_constraint(design):
-    """Raise RedundancyError naming the first source and point where constraint (4) fails."""
+    """Raise ConstraintBroken naming the first source and point where constraint (4) fails, RedundancyError on
+    figures it cannot judge."""
     _validate(design.types, design.points, design.g, design.lam)
     for source in design.sources:
         if not isinstance(source.cells, int) or source.cells < 1:
@@ -205,7 +210,7 @@ def check_constraint(design):
         for point in design.points:
             slack, required = table[point.name][position]
             if slack < required:
-                raise RedundancyError(
+                raise ConstraintBroken(
                     f"source {source.index} ({source.cells} cells of {source.cell.name}) breaks constraint (4) "
                     f"at {point.name}: g - I_j + sum below = {slack:.3f} cells, lambda sigma = {required:.3f}")
 

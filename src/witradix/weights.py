@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from witradix.model import ModelError, check_bits
 
-KEYS = {"bits", "weights", "saturated", "run"}
+KEYS = {"bits", "weights", "saturated", "run", "residues", "currents"}
 
 
 class WeightsError(ValueError):
@@ -17,6 +17,8 @@ class Weights:
     weights: list              # source 0 first
     saturated: list            # sources whose every smaller source was kept
     run: str
+    residues: list = None      # I_j less its kept sum, in currents of source 0
+    currents: list = None      # A, each source alone on outp
 
 
 def _number(value):
@@ -66,7 +68,30 @@ def parse(text, name="weights"):
     run = data.get("run", "")
     if not isinstance(run, str):
         raise WeightsError(f"{name}: run must be text")
-    return Weights(bits, weights, saturated, run)
+    measured = {}
+    for key in ("residues", "currents"):
+        if key not in data:
+            continue
+        values = data[key]
+        if not isinstance(values, list) or len(values) != len(weights) or not all(_number(value) for value in values):
+            raise WeightsError(f"{name}: {key} must list {len(weights)} numbers, source 0 first")
+        measured[key] = values
+    if "currents" in measured and any(value <= 0 for value in measured["currents"]):
+        raise WeightsError(f"{name}: every current must lie above zero")
+    return Weights(bits, weights, saturated, run, **measured)
+
+
+def dump(bits, weights, saturated, run, residues=None, currents=None, check=True):
+    """The text of a weights file; with check, parse() must read it back."""
+    data = {"bits": bits, "weights": weights, "saturated": saturated, "run": run}
+    if residues is not None:
+        data["residues"] = residues
+    if currents is not None:
+        data["currents"] = currents
+    text = json.dumps(data, indent=1) + "\n"
+    if check:
+        parse(text, "the weights to be written")
+    return text
 
 
 def read(path):

@@ -85,6 +85,20 @@ def check_counts(committed, spec):
         raise BuildError(f"{committed.path}: {error}") from None
 
 
+def constraint_break(committed, spec):
+    """The message when the committed counts break constraint (4), or None when they meet it.
+
+    Figures that the check cannot judge (a cell type, ratio or spread missing or out of range, a source with no
+    cell) raise BuildError."""
+    try:
+        redundancy.check_constraint(committed_design(committed, spec))
+    except redundancy.ConstraintBroken as error:
+        return f"{committed.path}: {error}"
+    except redundancy.RedundancyError as error:
+        raise BuildError(f"{committed.path}: {error}") from None
+    return None
+
+
 def check_slices(committed):
     """Raise BuildError unless the slice types hold every source exactly once."""
     held = [index for kind in committed.slices for index in kind.sources]
@@ -269,8 +283,11 @@ def draw_cells(committed, templates, folder, cap):
 
 # BUILD
 
-def build(sizes, out, templates=None, root=None):
+def build(sizes, out, templates=None, root=None, say=print):
     """Every view of dac10 that the committed sizes give, under out/gds, out/schematic and out/xschem.
+
+    Counts that break constraint (4) are drawn as committed, with the constraint's message passed to say, because
+    a fault plants such counts to show what the benches make of them. ``witradix constraint`` is the gate.
 
     The views are made in a scratch folder inside out and moved into place only when all are made, and the
     views of an earlier build are removed first, whether this one succeeds or fails, so that none is taken for
@@ -281,7 +298,9 @@ def build(sizes, out, templates=None, root=None):
     scratch = Path(tempfile.mkdtemp(prefix=".build-", dir=out))
     try:
         committed, spec = read_committed(sizes, root)
-        check_counts(committed, spec)
+        broken = constraint_break(committed, spec)
+        if broken is not None:
+            say(f"warning: {broken} (drawn as committed, witradix constraint refuses it)")
         check_slices(committed)
         names = write_schematics(committed, templates, scratch)
         names += draw_cells(committed, templates, scratch, spec.max_transistors)

@@ -19,10 +19,13 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 | `witradix lut --device nfet_01v8 --corners tt,ss,ff` | ngspice lookup tables of one device at every corner and at the temperatures of the limits file, written to build/lut with a CSV summary and plots, and the unit cell's figures at every point (doc/lut.rst) |
 | `witradix size spec/dac10.toml` | every size of dac10 from the lookup tables and the redundancy solver, written to build/dac10/sizes.json with a summary first (doc/sizing.rst) |
 | `witradix build design/dac10/sizes.json --out build` | every view that the committed sizes give: the xschem schematics filled with the sizes (build/xschem), their netlists and the array netlist (build/schematic), and the layouts (build/gds); a failed build leaves none behind (doc/layout.rst) |
+| `witradix constraint design/dac10/sizes.json` | constraint (4) of the committed counts at every point, with the cell ratios and spreads of the sizing; `make check-layout` runs it, because `witradix build` draws counts that break it with only a printed line (doc/layout.rst) |
 | `witradix check-layout GDS` | the project's layout check of an array: a closed p-tap guard ring, a dummy row or column beyond every side, and each source's centroid within 3 unit pitches of the array centre |
 | `witradix strips design/dac10/sizes.json` | constraint (4) of the committed counts with each source shifted by the drop along the array's vss strips, at every point (doc/layout.rst) |
 | `witradix second NETLIST...` | full scale and the corners of the gate-line and vcas filters at tt 27 C, and the unit drains and the cascode line at ss 125 C, of a dac10 netlist against the sizing; `make second` runs it on the extracted block (doc/block.rst) |
 | `python3 -m witradix.bench.slice_step` | a step of one slice schematic over its source with the transient load: switch-gate edges, the dip of the cascode's drain, the unit drain's movement and the settling (doc/block.rst) |
+| `python3 -m witradix.bench.linearity` | the linearity bench that the sign-off runs at every corner and mismatch sample: the weights of a dac10 netlist measured by Fig. 4 in one ngspice session (libngspice), INL and DNL of every code after pre-correction, and eight direct codes with the 250 ohm loads; it writes the run's weights file (doc/linearity.rst) |
+| `python3 -m witradix.bench.linearity_report RUNS --run LABEL` | the weights table, the INL and DNL plots and the Monte Carlo histogram of a sign-off run's linearity folders (doc/linearity.rst) |
 | `witradix currents NETLIST` | each source's current in a netlist of dac10_array (schematic or extracted) at tt 27 C, and the 8-unit cell ratio against the sizing's (doc/layout.rst) |
 | `witradix signoff` | `signoff run signoff/dac10.toml` |
 | `witradix radix --bits 12 --sigma 0.075 --lambda 4` | the alpha table of equation (8), with the fewest sources whose behavioural yield reaches 99 % over 20000 converters (seed 1) |
@@ -32,8 +35,9 @@ Schematics for LVS are written apart from the layouts: xschem for the cells, Pyt
 
 A weights file holds `bits` and `weights` (source 0 first, in units of source 0's weight), and may hold
 `saturated` (the sources whose every smaller source was kept in the measurement) and `run` (where the weights
-came from), for example `{"bits": 3, "weights": [1, 2, 3, 6], "run": "tt bench"}`. The weights must
-give at least 2^bits - 1 steps of the smallest weight above zero.
+came from), for example `{"bits": 3, "weights": [1, 2, 3, 6], "run": "tt bench"}`. The linearity bench adds
+`residues` (each source's current less its kept sum, in currents of source 0) and `currents` (each source alone
+on outp, in A). The weights must give at least 2^bits - 1 steps of the smallest weight above zero.
 
 Both make commands install what they use with `pip install ".[test]"` first, again whenever pyproject.toml
 changes. `make test` does not call `make`, so the sign-off runs once.
@@ -72,6 +76,7 @@ the locked file.
 |---|---|
 | signoff | the sign-off (DRC, LVS, extraction, benches, faults) |
 | ngspice | the lookup tables, the second simulations of the tests, and the benches that signoff runs |
+| libngspice (ngspice's shared library) | the linearity bench, through ctypes |
 | magic, netgen | extraction and LVS, run by signoff |
 | klayout (Python module from PyPI) | drawing and the layout check |
 | xschem | netlists of the cell schematics |
