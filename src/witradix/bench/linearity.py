@@ -46,6 +46,8 @@ class Block:
         self.seconds = 0.0
         self.state = None
         self.loaded = False
+        self.stepping = False
+        self.stepped = 0           # points solved by gmin stepping
 
         elements = [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"iiref vdd iref dc {reference:g}"]
         for side in ("p", "n"):
@@ -105,6 +107,14 @@ class Block:
         values = self.session.operating_point(["i(vsensep)", "i(vsensen)"])
         self.seconds += time.perf_counter() - start
         self.points += 1
+
+        # At ff -40 C plain Newton runs out of iterations at every point and gmin stepping then converges, so
+        # once that is seen the run goes to gmin stepping first. Both end on the same free solution.
+        if any("gmin stepping" in line for line in self.session.notes):
+            self.stepped += 1
+            if not self.stepping:
+                self.session.command("option noopiter")
+                self.stepping = True
         return values["i(vsensep)"], values["i(vsensen)"]
 
 
@@ -331,6 +341,7 @@ def run(header, netlist, folder, spec, run_name, out=sys.stdout, session=None):
     print(f"direct_lsb = {bent:.5f}", file=out)
     print(f"idle_outp_ua = {measured.idle * 1e6:.6f}", file=out)
     print(f"points = {block.points}", file=out)
+    print(f"gmin_stepped_points = {block.stepped}", file=out)
     print(f"seconds_per_point = {block.seconds / block.points:.3f}", file=out)
     if bent > DIRECT_BOUND:
         raise BenchError(f"the direct codes with {spec.load:g} ohm loads bend {bent:.4f} LSB from the summation, "

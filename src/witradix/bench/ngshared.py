@@ -67,6 +67,7 @@ class Session:
         self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.stdout = []
         self.stderr = []
+        self.notes = []            # stderr of the last operating point
         self.exited = None
         self.log = log
         # the callbacks must live as long as the library holds them
@@ -135,6 +136,7 @@ class Session:
         """Run op and return the named vectors' values; the point's plot is destroyed once read (finding N2)."""
         before = self.plot()
         self.command("op")
+        self.notes = list(self.stderr)
         plot = self.plot()
         if not plot.startswith("op") or plot == before:
             raise SpiceError(f"op gave no new operating-point plot (current plot {plot or 'none'})")
