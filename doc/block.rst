@@ -194,7 +194,7 @@ and the MOS capacitor, in a one-off sign-off run of dac10_bias with parasitics "
 3b76e5e.
 
 The fault shorted_cascode joins drain and source of one cascode finger of source 12's slice with met1, and LVS
-of dac10 fails.
+of dac10 fails. The linearity rows and their two faults are described in *Linearity of the extracted block*.
 
 Full scale
 ----------
@@ -275,8 +275,8 @@ CI budget
 ---------
 
 ``make test`` prints the time of each step. The install of the packages is timed only as part of the whole
-``.ci/run``. The sign-off step holds DRC, LVS and extraction of every cell, the nine full-scale runs and the four
-faults, which signoff runs side by side. The plan's budget is in brackets.
+``.ci/run``. The sign-off step holds DRC, LVS and extraction of every cell, the nine full-scale runs, the 43
+linearity runs and the six faults, which signoff runs side by side. The plan's budget is in brackets.
 
 .. list-table:: Step times of .ci/run on a fresh clone, minutes
    :header-rows: 1
@@ -285,34 +285,34 @@ faults, which signoff runs side by side. The plan's budget is in brackets.
      - 8 cores
      - 2 cores (``taskset -c 0,1``)
    * - lookup tables
-     - 2.8
-     - 10.4
+     - 2.9
+     - 8.9
    * - sizing, build and layout check
      - 1.1
-     - 1.0
+     - 0.9
    * - pytest
-     - 3.0 (3)
-     - 2.9 (4)
+     - 3.4 (3)
+     - 3.4 (4)
    * - behavioural yields
      - 0.2
      - 0.2
-   * - sign-off: DRC, LVS, extraction, 9 full-scale runs, 4 faults
-     - 7.9 (18 for all three rows)
-     - 11.5 (34 for all three rows)
+   * - sign-off: DRC, LVS, extraction, 9 full-scale and 43 linearity runs, 6 faults
+     - 14.8 (18 for all three rows)
+     - 30.1 (34 for all three rows)
    * - second simulations, with their own extraction
-     - 2.0
-     - 1.7
+     - 1.4
+     - 1.4
    * - whole .ci/run, install included
-     - 17.1 (28)
-     - 28.0 (52)
+     - 24.1 (28)
+     - 45.0 (52)
 
-The 8-core column comes from the .ci/run of commit 3b76e5e and the 2-core column from that of commit 871076c.
-The later commit adds tests, moves the rails' left end and makes the lookup tables run as many workers as
-taskset allows (the 8-core run already had 8). Within the sign-off step the checks took 356 s (DRC), 88 s (LVS),
-88 s (extraction), 105 s (benches) and 116 s (faults) on 8 cores, and 458 s, 457 s, 476 s, 491 s and 197 s on 2.
-The lookup tables, sizing and build take 3.9 and 11.4 minutes without the install, against the plan's 7 and 14
-with it. The benches still to come (43 linearity runs, 3 noise and 3 settling runs) will take most of what is
-left of the budget.
+The 8-core column comes from the .ci/run of commit 0fbd3d0 and the 2-core column from that of commit ad6b8b7,
+which sends the linearity bench to gmin stepping first at ff (*Linearity of the extracted block*). In the
+8-core run the ff runs still took about 310 s each, and the sign-off's checks took 323 s (DRC), 89 s (LVS),
+89 s (extraction), 407 s (benches) and 481 s (faults). On 2 cores they took 441 s, 456 s, 467 s, 1377 s and
+426 s, with DRC, LVS and extraction side by side. The noise and settling benches (3 and 3 runs, the settling
+runs each with its own measurement of the weights) are still to come, and the 2-core run has 7 minutes left
+of the plan's 52.
 
 Known gaps
 ----------

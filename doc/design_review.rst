@@ -55,8 +55,8 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        ``tests/test_size_fullscale.py`` holds that prediction at tt 27 C within 1 % of an ngspice operating
        point of the schematic array.
 
-       Later, in full, by the full_scale row at ss -40 C and ff 27 C in the full-scale bench, not written yet
-       and kept on signoff/pending.
+       Now, in full, by the full_scale row of the full-scale bench on the extracted dac10, which gave
+       1.00736 mA at ss -40 C and 1.00645 mA at ff 27 C in the .ci/run of commit 0fbd3d0.
    * - R2
      - Unit counts rounded with tt currents. In the review's ngspice decks source 10 (192 cells of m = 4)
        carried 906.6 unit currents at ss 125 C against 835 for the sources below it. In the review's behavioural
@@ -78,8 +78,8 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        with those of ss 125 C, and ``test_r2_counts_rounded_at_the_worst_point_pass`` rounds at all nine
        points and passes.
 
-       Later, in full, by the dnl row at ss in the linearity bench, not written yet and kept on
-       signoff/pending.
+       Now, in full, by the dnl row at ss of the linearity bench on the extracted dac10 (0.168 LSB in the
+       .ci/run of commit 0fbd3d0, *Linearity of the extracted block*).
    * - R3
      - In the review's behavioural model a design with a yield of 93 % passes 38 of 40 samples with a
        probability near 0.5. The earlier rule of 199 passes in 200 bounds the yield only to 97 %, which gives
@@ -93,8 +93,8 @@ Covers marked "later" belong to parts that are not built yet. Each of them stays
        yield at every one of the nine points, not at tt alone, and
        ``tests/test_size.py::test_count_just_below_the_target_is_refused`` refuses 19799 at one point of two.
 
-       Later, in full, by the mc_linearity row of the linearity bench, not written yet and kept on
-       signoff/pending.
+       Now, in full, by the mc_linearity row of the linearity bench on the extracted dac10 (40 of 40 samples
+       within 0.5 LSB in the .ci/run of commit 0fbd3d0, *Linearity of the extracted block*).
    * - R4
      - Working equation (8) through with one cell as its unit, alpha_0 = 0.7416 rounds to zero cells and every
        source gets zero. With two cells and a check margin of one cell, every source of the first cut fails the

@@ -1,6 +1,5 @@
 import ctypes
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,6 @@ from witradix.weights import parse as parse_weights
 from test_model import FALLING, NARROW, TIE, WIDE
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 
 
 class Summing:

@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import sys
 import time
@@ -31,7 +30,7 @@ DIRECT_CODES = 8
 # THE BLOCK IN ONE SESSION
 
 class Block:
-    """The netlist of dac10 loaded once, its d inputs and output loads altered between operating points."""
+    """The netlist of dac10 in one ngspice session, its d inputs and output loads altered between operating points."""
 
     def __init__(self, session, header, netlist, vdd, drop, load, reference, folder):
         self.session = session
