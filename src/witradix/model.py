@@ -171,16 +171,26 @@ def needed(target, converters):
     return math.ceil(round(target * converters, 9))
 
 
-def _run(block, converters, count, seed, target, limit):
+def _blocks(block, converters, count, seed):
+    """INL and DNL of the converters, CHUNK at a time, each drawn from the one generator of seed."""
     if not isinstance(converters, int) or converters < 1:
         raise ModelError(f"the number of converters must be a whole number of at least 1, not {converters!r}")
     rng = np.random.default_rng(seed)
-    allowed = None if target is None else converters - needed(target, converters)
-    done = inl = dnl = both = 0
+    done = 0
     while done < converters:
         size = min(CHUNK, converters - done)
-        normals = rng.standard_normal((size, count))
-        block_inl, block_dnl, block_both = _tally(*block(normals), limit)
+        yield block(rng.standard_normal((size, count)))
+        done += size
+
+
+def _run(block, converters, count, seed, target, limit):
+    if not isinstance(converters, int) or converters < 1:
+        raise ModelError(f"the number of converters must be a whole number of at least 1, not {converters!r}")
+    allowed = None if target is None else converters - needed(target, converters)
+    done = inl = dnl = both = 0
+    for block_inl, block_dnl in _blocks(block, converters, count, seed):
+        size = block_inl.shape[0]
+        block_inl, block_dnl, block_both = _tally(block_inl, block_dnl, limit)
         done += size
         inl += block_inl
         dnl += block_dnl
@@ -190,12 +200,7 @@ def _run(block, converters, count, seed, target, limit):
     return Yield(done, inl, dnl, both)
 
 
-def precorrected_yield(means, spreads, bits, converters, seed, target=None, limit=0.5):
-    """Behavioural Monte Carlo of pre-corrected converters.
-
-    Source j draws a Gaussian current of mean means[j] and standard deviation spreads[j], the weights come from
-    Fig. 4 with an ideal comparator and every code from Fig. 6. With a target, the run stops once more
-    converters have failed than the target allows."""
+def _precorrected_block(means, spreads, bits):
     means = np.asarray(means, dtype=float)
     spreads = np.asarray(spreads, dtype=float)
     if means.ndim != 1 or means.shape != spreads.shape or means.size < 1:
@@ -206,7 +211,27 @@ def precorrected_yield(means, spreads, bits, converters, seed, target=None, limi
         weights = measure(ideal_comparator(currents), means.size, shape=normals.shape[:1]).weights
         return linearity(corrected_levels(weights, currents, bits))
 
-    return _run(block, converters, means.size, seed, target, limit)
+    return block, means.size
+
+
+def precorrected_yield(means, spreads, bits, converters, seed, target=None, limit=0.5):
+    """Behavioural Monte Carlo of pre-corrected converters.
+
+    Source j draws a Gaussian current of mean means[j] and standard deviation spreads[j], the weights come from
+    Fig. 4 with an ideal comparator and every code from Fig. 6. With a target, the run stops once more
+    converters have failed than the target allows."""
+    block, count = _precorrected_block(means, spreads, bits)
+    return _run(block, converters, count, seed, target, limit)
+
+
+def precorrected_spread(means, spreads, bits, converters, seed):
+    """Largest |INL| and |DNL| of each converter that precorrected_yield draws with the same seed."""
+    block, count = _precorrected_block(means, spreads, bits)
+    inl, dnl = [], []
+    for block_inl, block_dnl in _blocks(block, converters, count, seed):
+        inl.append(np.abs(block_inl).max(axis=-1))
+        dnl.append(np.abs(block_dnl).max(axis=-1))
+    return np.concatenate(inl), np.concatenate(dnl)
 
 
 def conventional_yield(bits, sigma, converters, seed, limit=0.5):

@@ -228,19 +228,8 @@ def sized_design(sizes, point=POINT):
 
 
 def behavioural(means, spreads, bits, converters=CONVERTERS, seed=SEED):
-    """Largest |INL| and |DNL| of converters drawn as model.precorrected_yield draws them."""
-    means = np.asarray(means, dtype=float)
-    spreads = np.asarray(spreads, dtype=float)
-    rng = np.random.default_rng(seed)
-    inl, dnl = [], []
-    for start in range(0, converters, model.CHUNK):
-        size = min(model.CHUNK, converters - start)
-        currents = means + spreads * rng.standard_normal((size, means.size))
-        weights = model.measure(model.ideal_comparator(currents), means.size, shape=(size,)).weights
-        found_inl, found_dnl = model.linearity(model.corrected_levels(weights, currents, bits))
-        inl.append(np.abs(found_inl).max(axis=-1))
-        dnl.append(np.abs(found_dnl).max(axis=-1))
-    inl, dnl = np.concatenate(inl), np.concatenate(dnl)
+    """Largest |INL| and |DNL| of the converters that model.precorrected_yield draws."""
+    inl, dnl = model.precorrected_spread(means, spreads, bits, converters, seed)
     return Spread(inl, dnl, within(inl, dnl))
 
 

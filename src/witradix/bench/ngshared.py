@@ -1,12 +1,6 @@
-"""ngspice's shared library through ctypes: one circuit loaded once, operating points read as numbers.
-
-Only the documented calls of sharedspice.h are used: ngSpice_Init, ngSpice_Command, ngGet_Vec_Info and
-ngSpice_CurPlot. Every command's output is kept, and a line that ngspice sends to stderr with an error, a
-controlled exit, a missing vector or a value that is not a finite number fails the point. Nothing is read from a
-point that failed."""
+"""ngspice's shared library through ctypes. A point that fails in any way raises, and nothing is read from it."""
 
 import ctypes
-import ctypes.util
 import math
 import os
 import re
