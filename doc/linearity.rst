@@ -61,7 +61,7 @@ sets of weights differs by more than 0.01 LSB. The weights are sums of smaller w
 half of I_j / I_0, and sources 1 to 4 keep every smaller source in every sample. Only a final residue of more
 than g = 2 currents of source 0 is printed as a gap.
 
-Eight direct codes check the summation: 0, 1023, 511, 512 and the two steps that switch the most sources after
+At least eight direct codes check the summation: 0, 1023, 511, 512 and both codes of the two steps that switch the most sources after
 pre-correction. They run with the 250 ohm loads, where the outputs move with the code and the sources' output
 resistance shows. Each set is taken against its own endpoint line, so that only bending counts, and the run
 fails when the two differ by more than 0.1 LSB.

@@ -203,12 +203,8 @@ class Linearity:
         return int(np.abs(self.dnl).argmax()) + 1
 
 
-def levels(weights, currents, bits):
-    return model.corrected_levels(np.asarray(weights), np.asarray(currents), bits)
-
-
 def linearity(weights, currents, bits):
-    return Linearity(*model.linearity(levels(weights, currents, bits)))
+    return Linearity(*model.linearity(model.corrected_levels(weights, currents, bits)))
 
 
 def against_model(measured, bits, noise):
@@ -232,7 +228,9 @@ def against_model(measured, bits, noise):
 # DIRECT CODES
 
 def direct_codes(weights, bits, count=DIRECT_CODES):
-    """0, the full-scale code, the major carry and the codes on both sides of the steps that switch most sources."""
+    """0, the full-scale code, the major carry and the codes on both sides of the steps that switch most sources.
+
+    Steps are taken whole until count codes are reached, so one more code than count can come back."""
     top = 2 ** bits - 1
     patterns, _ = model.precorrect(np.asarray(weights), np.arange(top + 1), bits)
     switched = (patterns[1:] != patterns[:-1]).sum(axis=-1)
@@ -243,7 +241,7 @@ def direct_codes(weights, bits, count=DIRECT_CODES):
         for code in (int(step), int(step) + 1):
             if code not in codes:
                 codes.append(code)
-    return sorted(codes[:max(count, 4)])
+    return sorted(codes)
 
 
 def bending(codes, summed, direct):
@@ -305,7 +303,7 @@ def run(header, netlist, folder, spec, run_name, out=sys.stdout, session=None):
 
         codes = direct_codes(weights, bits)
         patterns, _ = model.precorrect(weights, codes, bits)
-        summed = measured.idle + levels(weights, currents, bits)[codes]
+        summed = measured.idle + model.corrected_levels(weights, currents, bits)[codes]
         direct = [block.outputs(pattern, loaded=True)[0] for pattern in patterns]
         bent = bending(codes, summed, direct)
         session.log = None
