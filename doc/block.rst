@@ -326,5 +326,8 @@ Known gaps
   the filters' noise corners, not the DC point. The sizing's resistor model is not changed here.
 - The vcas stub of every slice runs beside the outp stub, so outp couples 57.7 fF onto vcasf and outn 8.8 fF
   (review of the block, B3). The SFDR bench will show whether that matters against its stretch row.
-- Full scale overshoots to 1.145 mA (ss 125 C) to 1.202 mA (ff -40 C) at power-up and is within 0.1 % from 70 us
-  to 86 us (review of the block, B5). The datasheet is not written yet.
+- With vdd ramped over 10 us, every d high and the transient load (review of the block, B5), full scale
+  overshoots to 1.145 mA (ss 125 C) to 1.202 mA (ff -40 C) at power-up and is within 0.1 % of its final value
+  from 70 us (ff -40 C) to 86 us (ss 125 C). A slow ramp with a reference that already conducts at low supply
+  overshoots much further while vdd is still rising, because iref and the gate line rise toward vdd before the
+  cascode bias turns the reference cascode on. The datasheet is not written yet.

@@ -485,6 +485,12 @@ resistance, supply inductance, Monte Carlo, linearity or SFDR run was made.
      - low
      - Give the start-up time and the overshoot in the datasheet.
      - Later, by the datasheet (witradix:view:datasheet on signoff/pending). *The block* lists it.
+   * - B6
+     - Found later. *The block* gave B5's overshoot without its ramp, and a slow ramp with a reference
+       conducting at low supply overshoots much further.
+     - low
+     - Give B5's conditions and the slow ramp.
+     - Now, in *The block*, "Known gaps".
 
 These held in the reviewer's runs on the extracted block:
 
